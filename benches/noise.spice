@@ -1,0 +1,58 @@
+* hespix read noise estimate: .noise at the amplifier output in the amplify configuration
+.include ../cells/hespix.spice
+.include ppd.spice
+
+.param vdd=1.8 vdd33=3.3 vrst=0.23
+
+* supplies and references
+vdd18 VDD18 0 {vdd}
+vdd33 VDD33 0 {vdd33}
+ibias IBIAS 0 1u
+vrsts VRSTS 0 {vrst}
+rrst VRSTS VRST 1k
+
+* pins held in the amplify configuration of the CDS interval: SEL high, AZ and SHR open, SHS closed
+vsel SELS 0 {vdd33}
+vrstg RSTS 0 0
+vtx TXS 0 0
+vaz AZS 0 0
+vshr SHRS 0 0
+vshs SHSS 0 {vdd}
+rsel SELS SEL 1k
+rrstg RSTS RST 1k
+rtx TXS TX 1k
+raz AZS AZ 1k
+rshr SHRS SHR 1k
+rshs SHSS SHS 1k
+
+* empty photodiode
+xppd PD PPDQ ppd
+vq PPDQ 0 0
+
+* ADC sampling capacitor
+xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A hespix
+
+* charge into the sense node, for the charge gain
+iq 0 SN dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* charge gain and closed-loop bandwidth from a current into the sense node
+ac dec 20 100 100meg
+let charge_response = mag(v(out_a)) * frequency
+meas ac f_charge_hz find frequency at=10k
+meas ac outa_per_amp find vm(out_a) at=10k
+meas ac plateau find charge_response at=10k
+let corner_level = plateau * 0.7071
+meas ac f3db_hz when charge_response=$&corner_level
+
+* output noise, dense enough for the CDS weighting above 1/T
+noise v(out_a) iq dec 100 1 100meg
+setplot noise1
+wrdata noise_outa.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,1 @@
+"""hespix: measurements and model of the pixel and column readout channel."""

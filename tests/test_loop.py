@@ -1,0 +1,144 @@
+"""Tian loop gain, phase margin and the stability post script, on synthetic loops with known answers."""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from hespix.loop import figures, phase_margin, tian
+from hespix.ngspice import MeasurementError
+
+FREQUENCY = np.logspace(0, 9, 181)
+
+
+def two_pole(frequency, a0, f1, f2):
+    s = 1j * np.asarray(frequency)
+    return a0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def two_pole_margin(a0, f1, f2):
+    low, high = f1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle, a0, f1, f2)) > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / f1) + math.atan(low / f2))
+
+
+def probe_runs(loop, output_admittance, load_admittance):
+    """Voltage-run node voltages and current-run probe current of a loop whose transconductance gives loop."""
+    transconductance = loop * (output_admittance + load_admittance)
+    total = output_admittance + transconductance + load_admittance
+    driver = -(transconductance + load_admittance) / total
+    return driver, driver + 1, (output_admittance + transconductance) / total
+
+
+def write_wrdata(path, frequency, columns):
+    header = ["frequency"] + [name for name in columns for _ in (0, 1)]
+    rows = [" ".join(f"{value:.10e}" for value in [f] + [part for name in columns for part in (columns[name][k].real, columns[name][k].imag)])
+            for k, f in enumerate(frequency)]
+    path.write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_bench(folder, amplify, autozero):
+    for config, loop in (("amplify", amplify), ("autozero", autozero)):
+        driver, feedback, probe = probe_runs(loop, 2e-6 + 1j * FREQUENCY * 1e-12, 1e-6 + 1j * FREQUENCY * 3e-12)
+        write_wrdata(folder / f"loop_{config}_voltage.dat", FREQUENCY,
+                     {"v(outa)": driver, "v(fb)": feedback, "i(vprobe)": np.zeros_like(driver)})
+        write_wrdata(folder / f"loop_{config}_current.dat", FREQUENCY,
+                     {"v(outa)": np.ones_like(driver), "v(fb)": np.ones_like(driver), "i(vprobe)": probe})
+
+
+# Tian's formula
+@pytest.mark.parametrize("admittances", [(1.0, 1.0), (3.0, 0.2), (1e-6 + 2j, 5e-7 + 0.5j)])
+def test_tian_recovers_the_loop(admittances):
+    loop = two_pole(FREQUENCY, 2000, 300, 1e6)
+    assert np.allclose(tian(*probe_runs(loop, *admittances)), loop, rtol=1e-9)
+
+
+def test_tian_sees_a_loop_twice_as_large():
+    loop = two_pole(FREQUENCY, 2000, 300, 1e6)
+    measured = tian(*probe_runs(2 * loop, 1.0, 1.0))
+    assert np.allclose(measured / loop, 2, rtol=1e-9)
+
+
+# phase margin
+def test_two_pole_margin():
+    expected = two_pole_margin(2000, 300, 1e6)
+    assert 50 < expected < 75
+    assert phase_margin(FREQUENCY, two_pole(FREQUENCY, 2000, 300, 1e6)) == pytest.approx(expected, abs=0.5)
+
+
+def test_margin_catches_a_factor_of_two():
+    halved = phase_margin(FREQUENCY, two_pole(FREQUENCY, 1000, 300, 1e6))
+    assert halved == pytest.approx(two_pole_margin(1000, 300, 1e6), abs=0.5)
+    assert halved - two_pole_margin(2000, 300, 1e6) > 5
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(MeasurementError, match="not negative"):
+        phase_margin(FREQUENCY, -two_pole(FREQUENCY, 2000, 300, 1e6))
+
+
+def test_no_unity_crossing_fails():
+    with pytest.raises(MeasurementError, match="never crosses"):
+        phase_margin(FREQUENCY, 0.5 * np.ones_like(FREQUENCY, dtype=complex))
+
+
+@pytest.mark.parametrize("first, last", [(-150.0, -100.0), (-100.0, -150.0)])
+def test_least_margin_over_several_crossings(first, last):
+    frequency = np.array([1.0, 10.0, 100.0, 1e3, 1e4, 1e5])
+    magnitude = np.array([10.0, 10.0, 0.5, 2.0, 2.0, 0.1])
+    phase = np.array([0.0, first, first, first, last, last])
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    assert phase_margin(frequency, gain) == pytest.approx(30.0, abs=1e-9)
+
+
+# post script
+def test_figures_from_files(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    results = figures(tmp_path)
+    assert results["pm_amplify_deg"] == pytest.approx(two_pole_margin(120, 5e3, 20e6), abs=0.5)
+    assert results["pm_autozero_deg"] == pytest.approx(two_pole_margin(2000, 300, 1e6), abs=0.5)
+    assert results["a0_db"] == pytest.approx(20 * math.log10(abs(two_pole(1.0, 2000, 300, 1e6))), abs=1e-6)
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, "-m", "hespix.loop", str(folder)], capture_output=True, text=True)
+
+
+def test_post_prints_figures(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    result = run_post(tmp_path)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(printed) == {"pm_amplify_deg", "pm_autozero_deg", "a0_db"}
+    assert float(printed["a0_db"]) == pytest.approx(66.02, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    (tmp_path / "loop_autozero_current.dat").unlink()
+    with pytest.raises((MeasurementError, OSError)):
+        figures(tmp_path)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_garbled_file_fails(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    path = tmp_path / "loop_amplify_voltage.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        figures(tmp_path)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    path = tmp_path / "loop_autozero_voltage.dat"
+    path.write_text(path.read_text().replace("v(fb)", "v(xx)"))
+    with pytest.raises(MeasurementError, match="v\\(fb\\)"):
+        figures(tmp_path)

@@ -1,0 +1,174 @@
+"""Read-noise estimate on spectra whose CDS-weighted integral has a closed form."""
+
+import math
+
+import numpy as np
+import pytest
+
+from hespix.ngspice import read_values
+from hespix.noise import cds_weighted_power, main
+
+T = 3e-6
+ROOM = {"SIGNOFF_TEMP": "26.85"}
+CHARGE_GAIN = 800e-6
+F_CHARGE = 1e3
+
+
+def grid(low, high, per_decade=100):
+    decades = math.log10(high / low)
+    return np.logspace(math.log10(low), math.log10(high), round(decades * per_decade) + 1)
+
+
+def single_pole(frequency, floor, pole):
+    return floor / np.sqrt(1 + (frequency / pole)**2)
+
+
+def single_pole_power(floor, pole, interval):
+    """Integral of floor^2 / (1 + (f/fp)^2) * 4 sin^2(pi f T) df from 0 to infinity."""
+    return math.pi * pole * floor**2 * (1 - math.exp(-2 * math.pi * pole * interval))
+
+
+def write_run(run_dir, frequency, density, f3db=200e3):
+    rows = [" frequency       onoise_spectrum"]
+    rows += [f" {f:.8e}  {s:.8e} " for f, s in zip(frequency, density)]
+    (run_dir / "noise_outa.dat").write_text("\n".join(rows) + "\n")
+
+    outa_per_amp = CHARGE_GAIN / (2 * math.pi * F_CHARGE * 1.602176634e-19)
+    (run_dir / "run.log").write_text(
+        "Circuit: * hespix noise\n"
+        f"outa_per_amp = {outa_per_amp:.8e}\n"
+        f"f_charge_hz = {F_CHARGE:g}\n"
+        f"f3db_hz = {f3db:g}\n")
+
+
+def run(run_dir, capsys, *options, environment=ROOM):
+    code = main([str(run_dir), *options], environment)
+    output = capsys.readouterr()
+    return code, output
+
+
+def printed(run_dir, capsys, *options):
+    code, output = run(run_dir, capsys, *options)
+    assert code == 0, output.err
+    assert "estimate" in output.out
+    names = ["noise_ota_path_uv", "charge_gain_uv_per_e", "kTC_clamp_uv", "kTC_hold_uv", "az_residue_uv",
+             "noise_ota_path_e", "kTC_clamp_e", "kTC_hold_e", "az_residue_e", "read_noise_e"]
+    return read_values(output.out, [name.lower() for name in names])
+
+
+# CDS-weighted integral
+def test_white_spectrum():
+    floor, low, high = 100e-9, 1.0, 10.125e6
+    frequency = grid(low, high)
+
+    def primitive(f):
+        return 2 * f - math.sin(2 * math.pi * f * T) / (math.pi * T)
+
+    expected = floor**2 * (primitive(high) - primitive(low))
+    assert cds_weighted_power(frequency, np.full_like(frequency, floor), T) == pytest.approx(expected, rel=1e-6)
+
+
+def test_single_pole_spectrum():
+    frequency = grid(1.0, 1e9)
+    power = cds_weighted_power(frequency, single_pole(frequency, 50e-9, 700e3), T)
+    assert power == pytest.approx(single_pole_power(50e-9, 700e3, T), rel=0.01)
+
+
+def test_cds_interval_shows(tmp_path, capsys):
+    # a pole well below 1/T, where the CDS weight depends on T
+    floor, pole = 1e-6, 20e3
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, floor, pole))
+    short = math.sqrt(single_pole_power(floor, pole, T)) * 1e6
+    long = math.sqrt(single_pole_power(floor, pole, 2 * T)) * 1e6
+    assert long / short > 1.25
+
+    assert printed(tmp_path, capsys)["noise_ota_path_uv"] == pytest.approx(short, rel=0.01)
+    assert printed(tmp_path, capsys, "--cds-interval", "6e-6")["noise_ota_path_uv"] == pytest.approx(long, rel=0.01)
+
+
+# sampled terms and the sum
+def test_terms_at_300_kelvin(tmp_path, capsys):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    values = printed(tmp_path, capsys)
+
+    # hand values: kT = 4.1419e-21 J; 40.70 uV / 0.78; 91.02 uV / 0.78; 851.4 uV * exp(-1.4 us * 2 pi * 200 kHz)
+    assert values["charge_gain_uv_per_e"] == pytest.approx(800.0, rel=1e-6)
+    assert values["ktc_clamp_uv"] == pytest.approx(52.18, rel=1e-3)
+    assert values["ktc_hold_uv"] == pytest.approx(116.69, rel=1e-3)
+    assert values["az_residue_uv"] == pytest.approx(146.58, rel=1e-3)
+    assert values["ktc_hold_e"] == pytest.approx(116.69 / 800, rel=1e-3)
+
+    ota = math.sqrt(single_pole_power(50e-9, 700e3, T)) * 1e6
+    assert values["noise_ota_path_uv"] == pytest.approx(ota, rel=0.01)
+    total = math.sqrt(ota**2 + 52.18**2 + 116.69**2 + 146.58**2) / 800
+    assert values["read_noise_e"] == pytest.approx(total, rel=0.01)
+
+
+def test_capacitor_options(tmp_path, capsys):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    values = printed(tmp_path, capsys, "--clamp-cap", "10e-12", "--clamp-gain", "0.5")
+    assert values["ktc_clamp_uv"] == pytest.approx(52.18 * 0.78 / 2 / 0.5, rel=1e-3)
+
+
+# broken inputs
+def swap_rows(text, first, second):
+    lines = text.splitlines()
+    lines[first], lines[second] = lines[second], lines[first]
+    return "\n".join(lines) + "\n"
+
+
+SPOILED_SPECTRA = {
+    "garbled": lambda text: text.replace("e-08", "e-0x", 1),
+    "three_points": lambda text: "\n".join(text.splitlines()[:4]) + "\n",
+    "negative": lambda text: text.replace("  5.", " -5.", 1),
+    "not_increasing": lambda text: swap_rows(text, 10, 11),
+    "no_spectrum": lambda text: text.replace("onoise_spectrum", "inoise_spectrum"),
+}
+
+
+@pytest.mark.parametrize("fault", SPOILED_SPECTRA)
+def test_bad_spectrum_fails(tmp_path, capsys, fault):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    path = tmp_path / "noise_outa.dat"
+    text = path.read_text()
+    spoiled = SPOILED_SPECTRA[fault](text)
+    assert spoiled != text
+    path.write_text(spoiled)
+
+    code, output = run(tmp_path, capsys)
+    assert code != 0
+    assert "noise:" in output.err
+
+
+@pytest.mark.parametrize("fault", ["no_spectrum_file", "no_log", "no_f3db", "garbled_f3db", "negative_gain"])
+def test_bad_run_fails(tmp_path, capsys, fault):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    log = tmp_path / "run.log"
+    if fault == "no_spectrum_file":
+        (tmp_path / "noise_outa.dat").unlink()
+    elif fault == "no_log":
+        log.unlink()
+    elif fault == "no_f3db":
+        log.write_text(log.read_text().replace("f3db_hz", "f3db"))
+    elif fault == "garbled_f3db":
+        log.write_text(log.read_text().replace("f3db_hz = ", "f3db_hz = 2.0e5e5"))
+    else:
+        log.write_text(log.read_text().replace("outa_per_amp = ", "outa_per_amp = -"))
+
+    code, output = run(tmp_path, capsys)
+    assert code != 0
+    assert "noise:" in output.err
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_TEMP": "warm"}, {"SIGNOFF_TEMP": "-300"}])
+def test_bad_temperature_fails(tmp_path, capsys, environment):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    code, output = run(tmp_path, capsys, environment=environment)
+    assert code != 0
+    assert "SIGNOFF_TEMP" in output.err
