@@ -3,7 +3,7 @@
 
 .param vdd=1.8 vdd33=3.3 vrst=0.23
 * configuration and probe selectors, changed by alterparam below
-.param autozero=0 vinj=1 iinj=0 azhold=0.6
+.param autozero=0 vinj=1 iinj=0 azhold=0 shift=0
 
 * supplies and bias
 vdd18 VDD18 0 {vdd}
@@ -35,14 +35,17 @@ rshs SHSS SHS 1k
 xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * loop probe between the amplifier output and its feedback return
+* A DC shift in the probe moves OUT_A by -shift while the inputs stay at VREF, so the
+* auto-zero loop can be measured across the signal swing.
 xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUTA FB hespix_core
-vprobe FB OUTA dc 0 ac {vinj}
+vprobe FB OUTA dc {shift} ac {vinj}
 iprobe 0 FB dc 0 ac {iinj}
 
-* A DC solution can't see the charge that AZ leaves on the inputs, and gmin across the switch
-* junctions pulls them towards ground. In amplify AZ therefore sits at 0.6 V, below the switch
-* threshold, and gmin is lowered, so the switches set the inputs' DC levels through a high
-* resistance whose corner lies well below the loop's crossover.
+* In amplify the inputs float and only the charge left by AZ sets their level, which a DC solution
+* can't see, so AZ is held just below threshold, at the lowest level that keeps both inputs within
+* 20 mV of VREF against junction leakage, and never lower than needed for a 100 GOhm switch (60 times
+* the 1.6 GOhm of Cf at 1 kHz). The run prints that ratio, because hot junction leakage can force it down.
+* gmin is lowered so that junction gmin does not pull the inputs either.
 .options gmin=1e-15
 
 .control
@@ -50,12 +53,40 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* AZ hold level by bisection
+set low = 0
+set high = 1.5
+let count = 0
+while count < 16
+  let level = ($low + $high)/2
+  set level = "$&level"
+  alter vazs dc = $level
+  op
+  let resistance = 1/@m.xch.xamp.xmaz.msky130_fd_pr__nfet_01v8[gds]
+  let astray = max(abs(v(xch.xamp.inn) - v(xch.vref)), abs(v(xch.xamp.inp) - v(xch.vref)))
+  if resistance > 1e11 | astray > 0.02
+    set low = $level
+  else
+    set high = $level
+  end
+  let count = count + 1
+end
+echo az_hold_v = $high
+alterparam azhold = $high
+
 * amplify
 alterparam autozero=0
 alterparam vinj=1
 alterparam iinj=0
 reset
 op
+let resistance = 1/@m.xch.xamp.xmaz.msky130_fd_pr__nfet_01v8[gds]
+let ratio = resistance*2*pi*1e3*100e-15
+echo az_switch_ohm = $&resistance
+echo az_switch_over_cf_at_1khz = $&ratio
+echo vref_v = $&v(xch.vref)
+echo inp_amplify_v = $&v(xch.xamp.inp)
+echo inn_amplify_v = $&v(xch.xamp.inn)
 echo outa_amplify_v = $&v(outa)
 ac dec 20 1 1g
 wrdata loop_amplify_voltage.dat v(outa) v(fb) i(vprobe)
@@ -64,21 +95,49 @@ alterparam iinj=1
 reset
 ac dec 20 1 1g
 wrdata loop_amplify_current.dat v(outa) v(fb) i(vprobe)
-
-* auto-zero
+* auto-zero at rest, then with OUT_A 0.1 V below and 0.5 V above it, the ends of the signal swing
 alterparam autozero=1
+alterparam shift=0
 alterparam vinj=1
 alterparam iinj=0
 reset
 op
-echo outa_autozero_v = $&v(outa)
+echo outa_autozero_rest_v = $&v(outa)
 ac dec 20 1 1g
-wrdata loop_autozero_voltage.dat v(outa) v(fb) i(vprobe)
+wrdata loop_autozero_rest_voltage.dat v(outa) v(fb) i(vprobe)
 alterparam vinj=0
 alterparam iinj=1
 reset
 ac dec 20 1 1g
-wrdata loop_autozero_current.dat v(outa) v(fb) i(vprobe)
+wrdata loop_autozero_rest_current.dat v(outa) v(fb) i(vprobe)
+
+alterparam shift=0.1
+alterparam vinj=1
+alterparam iinj=0
+reset
+op
+echo outa_autozero_low_v = $&v(outa)
+ac dec 20 1 1g
+wrdata loop_autozero_low_voltage.dat v(outa) v(fb) i(vprobe)
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 20 1 1g
+wrdata loop_autozero_low_current.dat v(outa) v(fb) i(vprobe)
+
+alterparam shift=-0.5
+alterparam vinj=1
+alterparam iinj=0
+reset
+op
+echo outa_autozero_high_v = $&v(outa)
+ac dec 20 1 1g
+wrdata loop_autozero_high_voltage.dat v(outa) v(fb) i(vprobe)
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 20 1 1g
+wrdata loop_autozero_high_current.dat v(outa) v(fb) i(vprobe)
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* bias: OTA bias voltages, column-source reference sink and the 0.45 V references
+* bias: OTA bias voltages, column-source reference sink, VREF and VCLAMP
 .subckt bias IBIAS VREF VCLAMP ICOL VBP VBPC VBN VBNC VDD18 VSS
 
 * reference diode on the bench current
@@ -13,12 +13,12 @@ xmpk VCLAMP VBP VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=
 
 * sink diode and the cascode gate levels
 xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ unit of the folding sinks
-xmgn VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, one Vdsat above the cascode Vgs
+xmgn VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, FOLDR near 0.2 V so the cascode keeps Vds at ss_hot
 xmbp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 0.5 uA
 xmgp VBPC VBPC VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, one Vdsat below the cascode Vsg
 
-* 0.45 V references
-xmvr VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ density for the flattest level near 0.45 V
+* references
+xmvr VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ moderate inversion, VREF 0.52 to 0.6 V over corners, so OUT_A stays off the low rail
 xmvk VCLAMP VCLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same density at 1 uA
 
 * column-source reference sink, thick-oxide device takes the 3.3 V side

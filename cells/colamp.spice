@@ -33,16 +33,16 @@ xmin1 FOLDL INP TAIL VDD18 sky130_fd_pr__pfet_01v8_lvt w=80 l=0.8 nf=4 ad=23.2 a
 xmin2 FOLDR INN TAIL VDD18 sky130_fd_pr__pfet_01v8_lvt w=80 l=0.8 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ matched to xmin1
 
 * folding sinks and cascodes
-xmsink1 FOLDL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=4 nf=26 ad=7.54 as=7.54 pd=67.08 ps=67.08 $ 6.5 uA, wide for Vdsat at ss_hot, long for ro
-xmsink2 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=4 nf=26 ad=7.54 as=7.54 pd=67.08 ps=67.08 $ matched to xmsink1
-xmnc1 MIRL VBNC FOLDL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide for low Vdsat at ss_hot
-xmnc2 OUT_A VBNC FOLDR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched to xmnc1
+xmsink1 FOLDL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4 $ 7.5 uA, leaves 2.5 uA in each cascode, wide for Vdsat at ss_hot
+xmsink2 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4 $ matched to xmsink1
+xmnc1 MIRL VBNC FOLDL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ L 4 um for ro, wide so 0.2 V Vds holds it saturated at ss_hot
+xmnc2 OUT_A VBNC FOLDR VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched to xmnc1
 
 * low-voltage cascode mirror load
-xmpc1 MIRL VBPC TOPL VDD18 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the mirror diode node high at ss_cold
-xmpc2 OUT_A VBPC TOPR VDD18 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmpc1
-xmtop1 TOPL MIRL VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 2 um for ro, low Vdsat
-xmtop2 TOPR MIRL VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmtop1
+xmpc1 MIRL VBPC TOPL VDD18 sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ wide for low Vdsat, OUT_A reaches 1.1 V at ss_cold
+xmpc2 OUT_A VBPC TOPR VDD18 sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ matched to xmpc1
+xmtop1 TOPL MIRL VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ L 2 um for ro, wide for low Vdsat at 1.62 V
+xmtop2 TOPR MIRL VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ matched to xmtop1
 
 * load capacitor sets the closed-loop bandwidth
 xcl OUT_A VSS sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.7 pF, closed loop near 0.6 MHz with gm 90 uS

@@ -7,9 +7,11 @@ import numpy as np
 
 from hespix.ngspice import MeasurementError, read_wrdata
 
-CONFIGS = ("amplify", "autozero")
+# loop runs of the deck: amplify, and auto-zero with OUT_A at rest and at the two ends of its swing
+MARGIN_RUNS = {"amplify": "amplify", "autozero": "autozero_rest"}
+GAIN_RUNS = ("autozero_rest", "autozero_low", "autozero_high")
 
-# The deck breaks the loop with "vprobe fb outa dc 0 ac 1" in the voltage run and injects
+# The deck breaks the loop with "vprobe fb outa ac 1" (plus a DC shift in the swing runs) in the voltage run and injects
 # "iprobe 0 fb ac 1" into the feedback side in the current run.
 DRIVER = "v(outa)"
 RETURN = "v(fb)"
@@ -60,9 +62,9 @@ def phase_margin(frequency, gain):
     return min(margins)
 
 
-def read_loop(folder, config):
-    voltage_path = Path(folder) / f"loop_{config}_voltage.dat"
-    current_path = Path(folder) / f"loop_{config}_current.dat"
+def read_loop(folder, run):
+    voltage_path = Path(folder) / f"loop_{run}_voltage.dat"
+    current_path = Path(folder) / f"loop_{run}_current.dat"
     voltage = read_wrdata(voltage_path)
     current = read_wrdata(current_path)
 
@@ -77,12 +79,17 @@ def read_loop(folder, config):
 
 def figures(folder):
     results = {}
-    for config in CONFIGS:
-        frequency, gain = read_loop(folder, config)
+    for config, run in MARGIN_RUNS.items():
+        frequency, gain = read_loop(folder, run)
         results[f"pm_{config}_deg"] = phase_margin(frequency, gain)
-        if config == "autozero":
-            # unity feedback through the closed switch, so the low-frequency loop gain is the amplifier's own
-            results["a0_db"] = 20 * np.log10(abs(gain[0]))
+
+    # Unity feedback through the closed switch, so the low-frequency loop gain is the amplifier's own.
+    # The worst over the swing is the figure.
+    gains = []
+    for run in GAIN_RUNS:
+        frequency, gain = read_loop(folder, run)
+        gains.append(20 * np.log10(abs(gain[0])))
+    results["a0_db"] = min(gains)
     return results
 
 

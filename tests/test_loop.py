@@ -41,12 +41,16 @@ def write_wrdata(path, frequency, columns):
     path.write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_bench(folder, amplify, autozero):
-    for config, loop in (("amplify", amplify), ("autozero", autozero)):
+def write_bench(folder, amplify, autozero, low=None, high=None):
+    """Loop files of the deck; the auto-zero loop at the ends of the swing defaults to the one at rest."""
+    runs = {"amplify": amplify, "autozero_rest": autozero,
+            "autozero_low": autozero if low is None else low,
+            "autozero_high": autozero if high is None else high}
+    for run, loop in runs.items():
         driver, feedback, probe = probe_runs(loop, 2e-6 + 1j * FREQUENCY * 1e-12, 1e-6 + 1j * FREQUENCY * 3e-12)
-        write_wrdata(folder / f"loop_{config}_voltage.dat", FREQUENCY,
+        write_wrdata(folder / f"loop_{run}_voltage.dat", FREQUENCY,
                      {"v(outa)": driver, "v(fb)": feedback, "i(vprobe)": np.zeros_like(driver)})
-        write_wrdata(folder / f"loop_{config}_current.dat", FREQUENCY,
+        write_wrdata(folder / f"loop_{run}_current.dat", FREQUENCY,
                      {"v(outa)": np.ones_like(driver), "v(fb)": np.ones_like(driver), "i(vprobe)": probe})
 
 
@@ -104,6 +108,15 @@ def test_figures_from_files(tmp_path):
     assert results["a0_db"] == pytest.approx(20 * math.log10(abs(two_pole(1.0, 2000, 300, 1e6))), abs=1e-6)
 
 
+@pytest.mark.parametrize("low_gain, high_gain", [(500, 1500), (1500, 500)])
+def test_dc_gain_is_the_worst_over_the_swing(tmp_path, low_gain, high_gain):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
+                low=two_pole(FREQUENCY, low_gain, 1200, 1e6), high=two_pole(FREQUENCY, high_gain, 400, 1e6))
+    results = figures(tmp_path)
+    assert results["a0_db"] == pytest.approx(20 * math.log10(500), abs=0.01)
+    assert results["pm_autozero_deg"] == pytest.approx(two_pole_margin(2000, 300, 1e6), abs=0.5)
+
+
 def run_post(folder):
     return subprocess.run([sys.executable, "-m", "hespix.loop", str(folder)], capture_output=True, text=True)
 
@@ -119,7 +132,7 @@ def test_post_prints_figures(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
-    (tmp_path / "loop_autozero_current.dat").unlink()
+    (tmp_path / "loop_autozero_high_current.dat").unlink()
     with pytest.raises((MeasurementError, OSError)):
         figures(tmp_path)
     assert run_post(tmp_path).returncode != 0
@@ -138,7 +151,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
-    path = tmp_path / "loop_autozero_voltage.dat"
+    path = tmp_path / "loop_autozero_rest_voltage.dat"
     path.write_text(path.read_text().replace("v(fb)", "v(xx)"))
     with pytest.raises(MeasurementError, match="v\\(fb\\)"):
         figures(tmp_path)
