@@ -2,7 +2,7 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.23
+.param vdd=1.8 vdd33=3.3 vrst=0.23 azhold=0
 
 * supplies and references
 vdd18 VDD18 0 {vdd}
@@ -15,7 +15,7 @@ rrst VRSTS VRST 1k
 vsel SELS 0 {vdd33}
 vrstg RSTS 0 0
 vtx TXS 0 0
-vaz AZS 0 0
+vazs AZS 0 {azhold}
 vshr SHRS 0 0
 vshs SHSS 0 {vdd}
 rsel SELS SEL 1k
@@ -32,14 +32,47 @@ vq PPDQ 0 0
 * ADC sampling capacitor
 xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A hespix
+xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A OUT_A hespix_core
 
 * charge into the sense node, for the charge gain
 iq 0 SN dc 0 ac 1
 
+* The amplifier's inputs float in this configuration, held only by the charge that AZ left, which a
+* DC solution can't see. AZ is therefore held just below threshold, at the lowest level that keeps both
+* inputs within 20 mV of VREF and the switch at 100 GOhm or less, as in the stability bench. The
+* subthreshold switches then add their own noise, so the estimate errs high. The sense node takes
+* its level from the off RST and TX gates, and gmin is lowered so that it does not pull the floating
+* nodes.
+.options gmin=1e-15
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* AZ hold level by bisection
+set low = 0
+set high = 1.5
+let count = 0
+while count < 16
+  let level = ($low + $high)/2
+  set level = "$&level"
+  alter vazs dc = $level
+  op
+  let resistance = 1/@m.xch.xamp.xmaz.msky130_fd_pr__nfet_01v8[gds]
+  let astray = max(abs(v(xch.xamp.inn) - v(xch.vref)), abs(v(xch.xamp.inp) - v(xch.vref)))
+  if resistance > 1e11 | astray > 0.02
+    set low = $level
+  else
+    set high = $level
+  end
+  let count = count + 1
+end
+alter vazs dc = $high
+op
+echo az_hold_v = $high
+echo outa_op_v = $&v(out_a)
+echo sn_op_v = $&v(sn)
+echo col_op_v = $&v(col)
 
 * charge gain and closed-loop bandwidth from a current into the sense node
 ac dec 20 100 100meg
@@ -52,7 +85,8 @@ meas ac f3db_hz when charge_response=$&corner_level
 
 * output noise, dense enough for the CDS weighting above 1/T
 noise v(out_a) iq dec 100 1 100meg
-setplot noise1
+* the spectrum is the plot made just before the integrated noise
+setplot previous
 wrdata noise_outa.dat onoise_spectrum
 .endc
 .end

@@ -51,6 +51,10 @@ xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A hespix
 
+* The TX fall splits its channel charge between SN and the stiff PD node within
+* a few ns. At the default trtol and reltol the trapezoid rule misplaces up to
+* 30 e- of it from row to row (100 e- at ff_cold), so the step is held tighter.
+.options trtol=1 reltol=1e-4
 .tran 5n {tend}
 
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row

@@ -22,6 +22,10 @@ xmvr VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.
 xmvk VCLAMP VCLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same density at 1 uA
 
 * column-source reference sink, thick-oxide device takes the 3.3 V side
-xmic NIC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 0.5 uA
+* Its current noise is mirrored four times into the column and read as signal, so the sink has a
+* branch of its own with long, low-gm devices instead of a copy of VBN.
+xmpi VICOL VBP VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+xmid VICOL VICOL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Vov near 0.3 V, low gm and 1/f
+xmic NIC VICOL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of xmid, 0.5 uA
 xmicc ICOL VDD18 NIC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds NIC near 1 V
 .ends bias

@@ -20,31 +20,50 @@ xref REFM ICOL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
 xrefc ICOL ICOL REFM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* gate filter
+* The reference chain's noise current is mirrored four times into the column and read as
+* signal, so the output gates sit behind an RC whose corner, 20 to 70 kHz over the corners,
+* lies well below the CDS band. The resistor is three long thick-oxide PMOS in triode.
+xrf1 ICOL VSS GF1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same section
+xrf2 GF1 VSS GF2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same section, about 3 MOhm in all at tt
+xrf3 GF2 VSS GF VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 pF to the supply, so the output starts off at power-up
+xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * 2 uA output, four fingers of the reference
-xout OUTM ICOL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4
+xout OUTM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * four fingers of the reference cascode
-xoutc OUTD ICOL OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
+xoutc OUTD GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum size, it only has to pass 2 uA
 xsw COL SELB OUTD VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * park clamp, on while SEL is low
-* A pixel-type follower with its gate on VSS, fed by 0.5 uA, parks COL one
-* gate-source voltage up, so the park level tracks the selected pixel over corners.
-* Its longer L parks COL about 0.07 V below the readout level.
-* one reference unit, 0.5 uA
-xpark PARKM ICOL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one reference cascode unit
-xparkc PARKD ICOL PARKM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size, it only has to pass 0.5 uA
+* A pixel-type follower with its gate on VSS parks COL one gate-source voltage
+* up, so the park level tracks the selected pixel over corners. It parks COL at
+* the level a dark row leaves, so the first row after a pause starts where every
+* other row does. The column does not settle within the reset, and the step it
+* still has to make couples into the sense node and shifts its reset level.
+* four reference units, 2 uA, so COL is back at park within the 0.5 us between rows. It shares the
+* filtered gate with the column output, which it mirrors exactly, so the two drains' swings at each SEL
+* edge put equal and opposite charge on that gate.
+xpark PARKM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four reference cascode units
+xparkc PARKD GF PARKM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum size, it only has to pass 2 uA
 xparksw COL SEL PARKD VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the pixel follower's width, L 4 um parks COL just below the readout level
-xclamp CLAMPD VSS COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+* the pixel follower's width, L 1.25 um puts the park level at the dark-row level
+xclamp CLAMPD VSS COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=1.25 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, as the pixel's select switch
 xclampsw CLAMPD SELB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
