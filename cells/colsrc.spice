@@ -22,15 +22,14 @@ xrefc ICOL ICOL REFM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1
 
 * gate filter
 * The reference chain's noise current is mirrored four times into the column and read as
-* signal, so the output gates sit behind an RC whose corner, 20 to 70 kHz over the corners,
-* lies well below the CDS band. The resistor is three long thick-oxide PMOS in triode.
-xrf1 ICOL VSS GF1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+* signal, so the output gates sit behind an RC whose corner, about 25 to 100 kHz over the corners,
+* lies below the CDS band. The resistor is two long thick-oxide PMOS in triode, each in a well
+* of its own tied to its source side: with the wells on VDD33 the body effect raised it to
+* hundreds of MOhm at ss_cold, and the column current was still settling 50 us after power-up.
+xrf1 ICOL VSS GF1 ICOL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same section
-xrf2 GF1 VSS GF2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same section, about 3 MOhm in all at tt
-xrf3 GF2 VSS GF VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
+* same section, 2.3 MOhm in all at tt and 7 MOhm at ss_cold
+xrf2 GF1 VSS GF GF1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 pF to the supply, so the output starts off at power-up
 xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -52,3 +52,73 @@ their packets, and the conversion gain came out 56 uV/e- instead of 48 (readout 
 transfer after power-up the charge that TX pushes back into the bench photodiode when it falls (about 650 e-)
 had not yet reached its steady level, so that row received 156 e- less than it gave back. The bench now runs two
 warm-up rows before the pause.
+
+Slow column with a 1 um follower
+--------------------------------
+With the follower at L 1 um, the column settled with a time constant near 0.7 us after each disturbance. The
+follower runs in strong inversion at 2 uA, so its gm is only about 11 uS, and its gate capacitance (about 2.3 fF
+against a 3.3 fF sense node) bootstraps the sense node so that it follows the column's own settling. COL had not
+settled when RST opened, the sense node's reset level depended on the previous row by up to 20 mV, and the bench
+photodiode's charge exchange turned that into tens of electrons of false signal. The follower is now 0.5 um long,
+which costs about 14% more rms 1/f charge than the optimum of the 1/f equation but settles the column about twice
+as fast and lowers COL by 0.14 V.
+
+Photodiode store overshoot
+--------------------------
+The bench photodiode's store had a 1 e- knee behind a 10 kOhm source, so it emptied in picoseconds and the solver
+stepped below empty, handing out 6 to 135 e- that the store never held. This broke the gain at ff_cold and raised
+the conversion gain by about 15% elsewhere. Transfer is now rate-limited, emptying at most at the store over 5 ns.
+
+Charge at TX fall mis-integrated
+--------------------------------
+The default trapezoid step misplaced the channel charge that TX splits at its fall by 150 e- on average and by 30
+to 100 e- from row to row. The readout bench now sets trtol=1 and reltol=1e-4, which agrees within 2 e- with a run
+ten times tighter.
+
+Park level below the reset level
+--------------------------------
+With COL parked about 120 mV below its level during reset, the first row after a pause started its reset with a
+step still to settle, and its sense node sat about 4 mV higher at SHR than in a steady dark row (5 to 8 e- of
+false signal). The park clamp now runs at 2 uA with a 1.25 um device, so COL parks at the dark-row level and is
+back there within the 0.5 us between rows.
+
+Bias noise in the column current
+--------------------------------
+The first noise run read 5.6 e- at tt. Most of it was the bias chain's noise current (the ICOL sink and the
+mirror diodes feeding it), which the column source mirrors four times into the column, where the follower reads
+it as signal. The column source's output gates now sit behind an RC of three long PMOS in triode and 1 pF, with a
+corner of 20 to 70 kHz, and the sink has a branch of its own with long, low-gm devices. The estimate fell to
+2.3 e- at tt.
+
+Column current disturbed by the gate filter
+-------------------------------------------
+With only the output devices behind the gate filter, the gain error at tt rose from 1.1% to 3.4%. At each SEL
+edge the output drains swing by over a volt and their gate-drain capacitance kicks the filtered gate, which then
+recovers over several microseconds, so the current drifted differently in each row. The park source, which
+switches the other way, now shares the filtered gate and mirrors the output exactly, so the two kicks cancel.
+
+Folded-cascode gain too low
+---------------------------
+The first amplifier reached only 57 to 61 dB: 0.35 um input devices, folding sinks near triode with the fold
+node at 0.18 V, and 0.5 um cascodes. The input devices are now 0.8 um long, the cascodes 4 um, and the sinks wider,
+with the fold node near 0.2 V.
+
+Mirror ratios off by 15 to 20%
+------------------------------
+Reference and copy devices with unequal finger widths gave mirror ratios 15 to 20% off. Every mirror now uses
+equal fingers, with nf set to the ratio.
+
+Gain error at ss_hot
+--------------------
+At ss_hot the gain error was 8.1%. VREF fell to 0.42 V when hot, the dark row pushed OUT_A to 0.31 V, and the NMOS
+cascode ran out of headroom there. The VREF diode now runs nearer moderate inversion (0.52 V hot), the cascodes
+are 4 um long with 0.2 V across them, and the PMOS load devices are 12 um wide so that A0 also holds at the top of
+the swing.
+
+Amplify configuration without a DC level
+----------------------------------------
+In the amplify configuration the amplifier's inputs float, held only by the charge that AZ left, which a DC
+solution cannot see. With AZ at 0 V, gmin across the switch junctions pulled both inputs to ground and the
+amplifier went to its rail, and a fixed subthreshold AZ level failed at ss_cold and ss_hot. The stability and
+noise benches now search for the lowest AZ level that keeps both inputs within 20 mV of VREF with the switch at
+100 GOhm or less.
