@@ -1,4 +1,4 @@
-* hespix readout: two warm-up rows, a long pause, then rows of 0, 50, 250 and 500 e- through the whole channel
+* hespix readout: four warm-up rows, a long pause, then rows of 0, 50, 250 and 500 e- through the whole channel
 .include ../cells/hespix.spice
 .include ppd.spice
 
@@ -6,7 +6,7 @@
 
 * row timing
 * The first SEL waits for the park clamp to lift COL after power-up.
-.param trow=8.5u tedge=20n rstfall=0.2u twarm=14u nwarm=2 tpause=20u
+.param trow=8.5u tedge=20n rstfall=0.2u twarm=14u nwarm=4 tpause=20u
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tend={tfirst + 4*trow}
 
@@ -18,7 +18,8 @@ vrsts VRSTS 0 PWL(0 0 1u {vrst})
 rrst VRSTS VRST 1k
 
 * pins, each the sum of the warm-up rows and the measured rows, through 1 kOhm
-* The warm-up rows bring the charge that TX leaves in the photodiode to its steady level.
+* The warm-up rows bring the charge that TX leaves in the photodiode, and the filtered column-source
+* gate, to their steady levels; the last of them is the steady dark row the first row is held to.
 vselw SELW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {8u - tedge} {trow} {nwarm})
 vsel SELS SELW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow})
 rsel SELS SEL 1k
@@ -58,6 +59,9 @@ xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A he
 .tran 5n {tend}
 
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row
+* the last warm-up row is a steady dark row, read before the pause
+.meas tran col_shr_warm find v(col) at={twarm + (nwarm - 1)*trow + 4.8u}
+.meas tran col_shs_warm find v(col) at={twarm + (nwarm - 1)*trow + 7.8u}
 .meas tran col_shr_r0 find v(col) at={tfirst + 4.8u}
 .meas tran col_shs_r0 find v(col) at={tfirst + 7.8u}
 .meas tran outa_shr_r0 find v(out_a) at={tfirst + 4.8u}

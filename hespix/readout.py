@@ -16,7 +16,7 @@ def names():
             for electrons in ROWS
             for probe in ("col_shr", "col_shs", "outa_shr", "outa_shs", "out_hold")]
     pairs = [f"{pair}_{end}" for pair in PAIRS for end in ("min", "max")]
-    return rows + pairs + ["p33_w", "p18_w", "vclamp_v"]
+    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "col_shr_warm", "col_shs_warm"]
 
 
 def figures(values):
@@ -41,8 +41,13 @@ def figures(values):
             undefined.append(f"the {n} e- row moved the column by {column[n]:.4g} V, not more than the dark row's "
                              f"{column[0]:.4g} V, so its gain is undefined")
 
+    # the dark row, read first after the pause, against the steady dark row before it
+    volts_per_electron = (column[500] - column[0]) / 500
+    steady_dark = values["col_shr_warm"] - values["col_shs_warm"]
+
     result = {
-        "cg_uv_per_e": (column[500] - column[0]) / 500 * 1e6,
+        "cg_uv_per_e": volts_per_electron * 1e6,
+        "first_row_error_e": (column[0] - steady_dark) / volts_per_electron,
         "pair_max_v": max(abs(values[f"{pair}_{end}"]) for pair in PAIRS for end in ("min", "max")),
         "power_uw": (values["p33_w"] + values["p18_w"]) * 1e6,
         "signal_500e_mv": (values["out_hold_r500"] - values["out_hold_r0"]) * 1e3,

@@ -33,7 +33,8 @@ def bench_values(gains=GAINS, pairs=None):
         values[f"{pair}_max"] = 1.0 + 0.05 * index
     values.update(pairs or {})
 
-    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45)
+    # the steady dark row before the pause moved the column 1.5 mV, 0.5 mV (10 e-) less than the first row
+    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, col_shr_warm=1.40, col_shs_warm=1.40 - 1.5e-3)
     return values
 
 
@@ -59,6 +60,16 @@ def test_figures():
     assert result["power_uw"] == pytest.approx(40.5, rel=1e-6)
     assert result["signal_500e_mv"] == pytest.approx(0.78 * 0.965 * 16 * 25, rel=1e-6)
     assert result["dark_pedestal_mv"] == pytest.approx(10 + 0.78 * 30, rel=1e-6)
+
+
+def test_first_row_error():
+    assert run(bench_values())["first_row_error_e"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_first_row_error_sign():
+    values = bench_values()
+    values["col_shs_warm"] = 1.40 - 2.5e-3
+    assert run(values)["first_row_error_e"] == pytest.approx(-10.0, rel=1e-6)
 
 
 def test_swapped_column_edges_fail():
