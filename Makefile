@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sim test pytest signoff pending plots clean
+.PHONY: all venv sim test pytest signoff pending clean
 
 all: venv test
 
@@ -18,9 +18,9 @@ $(VENV)/.done: requirements.txt
 
 # the channel at typical, figures to the terminal
 sim: venv
-	signoff sim signoff/hespix.toml readout --corner tt
-	signoff sim signoff/hespix.toml noise --corner tt
-	signoff sim signoff/hespix.toml stability --corner tt
+	signoff sim signoff/hespix.toml readout --corner tt --samples 0
+	signoff sim signoff/hespix.toml noise --corner tt --samples 0
+	signoff sim signoff/hespix.toml stability --corner tt --samples 0
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -37,9 +37,6 @@ pending:
 	@cat signoff/pending
 
 test: pytest pending signoff
-
-plots: venv
-	$(PYTHON) -m hespix.plots
 
 clean:
 	rm -rf build spec
