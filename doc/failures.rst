@@ -122,3 +122,17 @@ solution cannot see. With AZ at 0 V, gmin across the switch junctions pulled bot
 amplifier went to its rail, and a fixed subthreshold AZ level failed at ss_cold and ss_hot. The stability and
 noise benches now search for the lowest AZ level that keeps both inputs within 20 mV of VREF with the switch at
 100 GOhm or less.
+
+Bench photodiode that stores only honest lag
+--------------------------------------------
+The first row after the pause still misses its 5 e- row (see the design review, case 11). Almost all of the
+bench photodiode's standing charge (750 to 1030 e-) is the TX gate's overlap displacement, which arrives after the
+channel has let go of PD, so it is not the lag that the specification means. Four versions of the model that
+counted only what the channel exchanges were tried in hand decks: gating the store with the channel's conduction
+(packets stopped arriving, because the gate split the rise and the fall differently), counting a share of the pin
+current (the store ran 254 e- negative a row), and cancelling the overlap with a capacitor to an inverted TX (PD
+was no longer stiff, the solver stepped across the TX fall, and the dark pedestal reached 114 mV at tt). Lowering
+gmin in the readout bench removed the 7 to 12 e- of false dark charge that gmin puts into the photodiode over the
+pause, but moved the first-row error at the other corners the other way (to -16 e- at tt and +42 e- at ff_cold),
+so it was not kept. The committed model is unchanged; a better one needs an exchange law that is the same on both
+TX edges and carries no current at the pinned level before any gating.
