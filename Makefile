@@ -2,7 +2,7 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv sim test pytest signoff pending clean
