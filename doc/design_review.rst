@@ -33,7 +33,7 @@ worst of the four corners tt, ss_cold, ss_hot and ff_cold.
    * - 3
      - Without an explicit capacitor the sense node is about 1 fF and 500 e- drive OUT_A past its limit.
      - breaks column_gain at 500 e-
-     - 1 x 1 um MiM, the smallest legal one; the node is about 3.3 fF, 0.3 fF over the plan's budget.
+     - 1 x 1 um MiM, the smallest legal one; the node is about 3.3 fF, 0.3 fF over the budget.
      - readout.cg_uv_per_e: 37.4 (ss_cold) to 60.2 uV/e- (ff_cold); gain error worst 2.3% (ss_hot). Met.
    * - 4
      - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and A0

@@ -34,7 +34,7 @@ step. The capacitance is now taken from the imaginary part of the sense node's a
 
 Sense node above its budget
 ---------------------------
-The plan's 2.5 to 3 fF sense node cannot be reached with an explicit MiM capacitor: the smallest square that
+The budgeted 2.5 to 3 fF sense node cannot be reached with an explicit MiM capacitor: the smallest square that
 passes capm.1 (1 um) is 2.65 fF alone. RST and TX share one sense-node diffusion to save 0.19 fF, and the
 node is 3.28 fF, which still gives 48 uV/e- at the column, inside 45 to 65 uV/e-.
 

@@ -58,7 +58,7 @@ added.
 | follower_pairs | at most 1.8 V | 1.58 V | ss_cold | schematic | met |
 | follower_pairs_mismatch | at most 1.8 V | 1.51 V | tt, 10 samples | schematic | met |
 | column_gain | at most 5% | 2.3% | ss_hot | schematic | met |
-| column_gain_mismatch | at most 5% | 1.8% | tt, 10 samples | schematic | met |
+| column_gain_mismatch | at most 5% | 1.7% | tt, 10 samples | schematic | met |
 | phase_margin_amplify | at least 55 deg | 97.8 deg | ff_cold | schematic | met |
 | phase_margin_autozero | at least 55 deg | 75.0 deg | ff_cold | schematic | met |
 | power | at most 60 uW | 44.2 uW | tt | schematic | met |
@@ -76,7 +76,7 @@ findings and the run that covers each are in `doc/design_review.rst`, and the de
 
 | bench | what it prints |
 |---|---|
-| readout | four warm-up rows, a 20 us pause with SEL low, then rows of 0, 50, 250 and 500 e- at the plan's timing, pins driven through 1 kOhm with 20 ns edges, OUT on 200 fF: cg_uv_per_e, gain_error_pct (OUT_A against COL), pair_max_v, power_uw, signal_500e_mv, first_row_error_e, and sn_min_v and the dark pedestal for reading |
+| readout | four warm-up rows, a 20 us pause with SEL low, then rows of 0, 50, 250 and 500 e- in 8.5 us rows with a 3 us CDS interval, pins driven through 1 kOhm with 20 ns edges, OUT on 200 fF: cg_uv_per_e, gain_error_pct (OUT_A against COL), pair_max_v, power_uw, signal_500e_mv, first_row_error_e, and sn_min_v and the dark pedestal for reading |
 | noise | read_noise_e and each of its terms, an estimate |
 | stability | pm_amplify_deg, pm_autozero_deg and a0_db, from Tian's loop gain broken at the amplifier output |
 
