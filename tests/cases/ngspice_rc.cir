@@ -1,4 +1,6 @@
 * RC low-pass whose noise and AC output the reader tests know
+* Generator of ngspice_rc.log, ngspice_rc_ac.dat and ngspice_rc_noise.dat beside it:
+* ngspice -b ngspice_rc.cir > ngspice_rc.log, run in this folder with ngspice 45.
 v1 in 0 dc 0 ac 1
 r1 in out 10k
 c1 out 0 1p
