@@ -55,7 +55,9 @@ xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A he
 * The TX fall splits its channel charge between SN and the stiff PD node within
 * a few ns. At the default trtol and reltol the trapezoid rule misplaces up to
 * 30 e- of it from row to row (100 e- at ff_cold), so the step is held tighter.
-.options trtol=1 reltol=1e-4
+* The default gmin of 1e-12 S across the TX source junction at 0.1 V puts 7 to 12 e-
+* of false dark charge into the photodiode over the pause, so gmin is lowered.
+.options trtol=1 reltol=1e-4 gmin=1e-15
 .tran 5n {tend}
 
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row

@@ -1,9 +1,9 @@
-* hespix column source: switched cascode PMOS mirror with a park clamp
+* hespix column source: cascode PMOS mirror with a park clamp switched by SEL
 
 .subckt colsrc COL SEL ICOL VDD33 VSS
 
 * SEL inverter
-* minimum size, it drives two switch gates
+* minimum size, it drives one switch gate
 xinvp SELB SEL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, as the pull-up
@@ -38,29 +38,16 @@ xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xout OUTM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * four fingers of the reference cascode
-xoutc OUTD GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
+xoutc COL GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size, it only has to pass 2 uA
-xsw COL SELB OUTD VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * park clamp, on while SEL is low
-* A pixel-type follower with its gate on VSS parks COL one gate-source voltage
-* up, so the park level tracks the selected pixel over corners. It parks COL at
-* the level a dark row leaves, so the first row after a pause starts where every
-* other row does. The column does not settle within the reset, and the step it
-* still has to make couples into the sense node and shifts its reset level.
-* four reference units, 2 uA, so COL is back at park within the 0.5 us between rows. It shares the
-* filtered gate with the column output, which it mirrors exactly, so the two drains' swings at each SEL
-* edge put equal and opposite charge on that gate.
-xpark PARKM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* four reference cascode units
-xparkc PARKD GF PARKM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size, it only has to pass 2 uA
-xparksw COL SEL PARKD VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The column current never stops: while SEL is low a pixel-type follower with its gate
+* on VSS takes it and parks COL one gate-source voltage up, at the level a dark row
+* leaves, so the first row after a pause starts where every other row does. The column
+* does not settle within the reset, and any step it still has to make couples into the
+* sense node and shifts its reset level. Keeping the output on also keeps its drains
+* from swinging at each SEL edge and kicking the filtered gate.
 * the pixel follower's width, L 1.25 um puts the park level at the dark-row level
 xclamp CLAMPD VSS COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=1.25 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
