@@ -94,8 +94,10 @@ Column current disturbed by the gate filter
 -------------------------------------------
 With only the output devices behind the gate filter, the gain error at tt rose from 1.1% to 3.4%. At each SEL
 edge the output drains swing by over a volt and their gate-drain capacitance kicks the filtered gate, which then
-recovers over several microseconds, so the current drifted differently in each row. The park source, which
-switches the other way, now shares the filtered gate and mirrors the output exactly, so the two kicks cancel.
+recovers over several microseconds, so the current drifted differently in each row. Giving the park source, which
+switched the other way, the same filtered gate cancelled most of it, but at ss_cold the column still moved 0.7 mV
+in a steady dark row and the first row after the pause read 39 e-. The output now never switches: it feeds COL at
+all times, and while SEL is low the park clamp takes its current. The first-row error at ss_cold fell to 11 e-.
 
 Folded-cascode gain too low
 ---------------------------
@@ -133,6 +135,7 @@ counted only what the channel exchanges were tried in hand decks: gating the sto
 current (the store ran 254 e- negative a row), and cancelling the overlap with a capacitor to an inverted TX (PD
 was no longer stiff, the solver stepped across the TX fall, and the dark pedestal reached 114 mV at tt). Lowering
 gmin in the readout bench removed the 7 to 12 e- of false dark charge that gmin puts into the photodiode over the
-pause, but moved the first-row error at the other corners the other way (to -16 e- at tt and +42 e- at ff_cold),
-so it was not kept. The committed model is unchanged; a better one needs an exchange law that is the same on both
-TX edges and carries no current at the pinned level before any gating.
+pause, but with the switched column source it moved the first-row error the other way at tt and ff_cold (to -16
+and +42 e-), so it was kept only once the column source no longer switched, where it brought tt and ff_cold within
+3 e-. The model itself is unchanged; a better one needs an exchange law that is the same on both TX edges and
+carries no current at the pinned level before any gating.

@@ -1,7 +1,7 @@
 # hespix
 
 hespix is the pixel and column readout channel of a low-light machine-vision sensor in SKY130. A 4T pixel with a
-thin-oxide PMOS source follower drives the column line, a switched cascoded column source biases it, a
+thin-oxide PMOS source follower drives the column line, a cascoded column source biases it, a
 folded-cascode column amplifier with a gain of 16 and auto-zero amplifies the reset and signal levels, and a
 clamp-and-sample CDS stage puts their difference on the 200 fF sampling capacitor of the ADC. Its main figure is
 read noise, held to 5 e- rms at every corner on some tens of microwatts a column.
@@ -32,7 +32,7 @@ whose sense node is at 0 V.
 | block | supply | what it holds |
 |---|---|---|
 | pixel | 3.3 V | RST, TX and SEL nfet_g5v0d10v5; the pfet_01v8 follower, W 0.42 um, L 0.5 um, n-well on its source; a 1 x 1 um MiM on the sense node (about 3.3 fF in all) |
-| colsrc | 3.3 V | cascoded pfet_g5v0d10v5 mirror, 2 uA into COL while SEL is high, its gates behind an RC filter; a park clamp that holds COL at the dark-row level while SEL is low; SEL inverter |
+| colsrc | 3.3 V | cascoded pfet_g5v0d10v5 mirror, 2 uA into COL at all times, its gates behind an RC filter; a park clamp, switched on by SEL low, that takes the current and holds COL at the dark-row level between rows and during a pause; SEL inverter |
 | colamp | 1.8 V | folded-cascode OTA with a pfet_01v8_lvt input pair; Cin of 16 separate 100 fF MiM units, Cf one unit, CL 0.7 pF; NMOS auto-zero switch; VREF sampled on the + input |
 | cds | 1.8 V | 2 pF clamp, 0.3 pF hold, lvt transmission gates and their phase inverters |
 | bias | 1.8 V | mirrors from IBIAS for the OTA, the 0.5 uA column-source reference sink on a low-noise branch of its own, VREF and VCLAMP |
@@ -52,20 +52,20 @@ added.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| read_noise (estimate) | at most 5 e- rms | 3.07 e- | ss_hot | schematic | met on the schematic; the specification asks for the extracted layout, pending |
-| read_noise_stretch (estimate) | at most 2 e- rms | 2.44 e- | tt | schematic | missed (stretch, gates nothing) |
-| conversion_gain | at least 30 uV/e- | 37.4 uV/e- | ss_cold | schematic | met on the schematic; extracted layout pending |
+| read_noise (estimate) | at most 5 e- rms | 3.09 e- | ss_hot | schematic | met on the schematic; the specification asks for the extracted layout, pending |
+| read_noise_stretch (estimate) | at most 2 e- rms | 2.48 e- | tt | schematic | missed (stretch, gates nothing) |
+| conversion_gain | at least 30 uV/e- | 38.1 uV/e- | ss_cold | schematic | met on the schematic; extracted layout pending |
 | follower_pairs | at most 1.8 V | 1.58 V | ss_cold | schematic | met |
-| follower_pairs_mismatch | at most 1.8 V | 1.51 V | tt, 10 samples | schematic | met |
-| column_gain | at most 5% | 2.3% | ss_hot | schematic | met |
-| column_gain_mismatch | at most 5% | 1.7% | tt, 10 samples | schematic | met |
+| follower_pairs_mismatch | at most 1.8 V | 1.52 V | tt, 10 samples | schematic | met |
+| column_gain | at most 5% | 2.5% | ss_hot | schematic | met |
+| column_gain_mismatch | at most 5% | 1.5% | tt, 10 samples | schematic | met |
 | phase_margin_amplify | at least 55 deg | 97.8 deg | ff_cold | schematic | met |
 | phase_margin_autozero | at least 55 deg | 75.0 deg | ff_cold | schematic | met |
 | power | at most 60 uW | 44.2 uW | tt | schematic | met |
 | model_conversion_gain | at most 5% | none | | model | pending: the model is not built yet |
-| readout_typical | at least 228 mV | 291 mV | tt | schematic | met |
-| readout | at least 228 mV | 235 mV | ss_cold | schematic | met |
-| first_row_dark (own row) | within 5 e- | -97 e- | ss_hot | schematic | pending: see `signoff/pending` |
+| readout_typical | at least 228 mV | 300 mV | tt | schematic | met |
+| readout | at least 228 mV | 240 mV | ss_cold | schematic | met |
+| first_row_dark (own row) | within 5 e- | -115 e- | ss_hot | schematic | pending: see `signoff/pending` |
 
 `signoff/pending` lists every row that is not met and every part of the specification that is not built yet
 (the layouts, the model and its bench, the datasheet and the faults still to come); CI prints it. The review
