@@ -43,6 +43,8 @@ def figures(values):
 
     # the dark row, read first after the pause, against the steady dark row before it
     volts_per_electron = (column[500] - column[0]) / 500
+    if volts_per_electron == 0:
+        raise MeasurementError("the 500 e- row moved the column exactly as the dark row did, so there is no conversion gain")
     steady_dark = values["col_shr_warm"] - values["col_shs_warm"]
 
     result = {

@@ -66,6 +66,13 @@ def test_first_row_error():
     assert run(bench_values())["first_row_error_e"] == pytest.approx(10.0, rel=1e-6)
 
 
+def test_no_conversion_gain_fails():
+    values = bench_values()
+    values["col_shs_r500"] = values["col_shs_r0"]
+    with pytest.raises(MeasurementError, match="no conversion gain"):
+        figures(read_values(bench_log(values), names()))
+
+
 def test_first_row_error_sign():
     values = bench_values()
     values["col_shs_warm"] = 1.40 - 2.5e-3
