@@ -5,7 +5,7 @@
 .param vdd=1.8 vdd33=3.3 vrst=0.23
 
 * row timing
-* The first SEL waits for the park clamp to lift COL after power-up.
+* The first SEL waits for the column and its filtered source to come up after power-up.
 .param trow=8.5u tedge=20n rstfall=0.2u twarm=14u nwarm=4 tpause=20u
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tend={tfirst + 4*trow}
