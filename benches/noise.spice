@@ -2,7 +2,7 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.23 azhold=0
+.param vdd=1.8 vdd33=3.3 vrst=0.23 txlow=-0.5 azhold=0
 
 * supplies and references
 vdd18 VDD18 0 {vdd}
@@ -10,11 +10,15 @@ vdd33 VDD33 0 {vdd33}
 ibias IBIAS 0 1u
 vrsts VRSTS 0 {vrst}
 rrst VRSTS VRST 1k
+vtxls TXLS 0 {txlow}
+rtxl TXLS TXL 1k
 
-* pins held in the amplify configuration of the CDS interval: SEL high, AZ and SHR open, SHS closed
+* pins held in the amplify configuration of the CDS interval: SEL and TRACK high, AZ and SHR open, SHS closed
 vsel SELS 0 {vdd33}
-vrstg RSTS 0 0
-vtx TXS 0 0
+vrstg RSTS 0 {txlow}
+vtx TXS 0 {txlow}
+vtrack TRACKS 0 {vdd33}
+rtrack TRACKS TRACK 1k
 vazs AZS 0 {azhold}
 vshr SHRS 0 0
 vshs SHSS 0 {vdd}
@@ -32,7 +36,7 @@ vq PPDQ 0 0
 * ADC sampling capacitor
 xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A OUT_A hespix_core
+xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL SN OUT_A OUT_A SN_OFF hespix_core
 
 * charge into the sense node, for the charge gain
 iq 0 SN dc 0 ac 1

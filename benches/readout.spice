@@ -1,4 +1,4 @@
-* hespix readout: four warm-up rows, a long pause, then rows of 0, 50, 250 and 500 e- through the whole channel
+* hespix readout: four warm-up rows, a long pause, then rows of 0, 50, 250, 500 and 0 e- through the whole channel
 .include ../cells/hespix.spice
 .include ppd.spice
 
@@ -6,9 +6,13 @@
 
 * row timing
 * The first SEL waits for the column and its filtered source to come up after power-up.
-.param trow=8.5u tedge=20n rstfall=0.2u twarm=14u nwarm=4 tpause=20u
+.param trow=8.5u tedge=20n rstfall=0.2u txfall=0.1u twarm=14u nwarm=4 tpause=20u
+.param txlow=-0.5
 .param tfirst={twarm + nwarm*trow + tpause}
-.param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tend={tfirst + 4*trow}
+.param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
+.param tend={tfirst + 5*trow}
+* the amplifier's input is held from just after SHR until the column is back from the transfer
+.param trackoff=4.9u trackon={5.25u + txfall + 0.25u}
 
 * supplies and bias ramp up together
 vdd18 VDD18 0 PWL(0 0 1u {vdd})
@@ -16,41 +20,60 @@ vdd33 VDD33 0 PWL(0 0 1u {vdd33})
 ibias IBIAS 0 PWL(0 0 1u 1u)
 vrsts VRSTS 0 PWL(0 0 1u {vrst})
 rrst VRSTS VRST 1k
+vtxls TXLS 0 {txlow}
+rtxl TXLS TXL 1k
 
 * pins, each the sum of the warm-up rows and the measured rows, through 1 kOhm
 * The warm-up rows bring the charge that TX leaves in the photodiode, and the filtered column-source
-* gate, to their steady levels; the last of them is the steady dark row the first row is held to.
+* gate, to their steady levels; the last of them is the steady dark row that the others are held to.
 vselw SELW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {8u - tedge} {trow} {nwarm})
-vsel SELS SELW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow})
+vsel SELS SELW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow} 5)
 rsel SELS SEL 1k
-* RST falls over 0.2 us to keep its channel charge off the sense node
-vrstw RSTW 0 PULSE(0 {vdd33} {twarm + 0.3u} {tedge} {rstfall} {0.5u - tedge - rstfall} {trow} {nwarm})
-vrstg RSTS RSTW PULSE(0 {vdd33} {tfirst + 0.3u} {tedge} {rstfall} {0.5u - tedge - rstfall} {trow})
+
+* RST is high whenever SEL is low, and falls over 0.2 us to keep its channel charge off the sense node.
+* It falls to the TX low level: at 0 V the off switch passed a few pA from VRST into the sense node at
+* 105 C, and COL crept by 0.5 mV/us.
+vrsth RSTH 0 PWL(0 0 1u {vdd33})
+vrstw RSTW RSTH PULSE(0 {txlow - vdd33} {twarm + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} {nwarm})
+vrstg RSTS RSTW PULSE(0 {txlow - vdd33} {tfirst + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} 5)
 rrstg RSTS RST 1k
-vtxw TXW 0 PULSE(0 {vdd33} {twarm + 5u} {tedge} {tedge} {0.25u - 2*tedge} {trow} {nwarm})
-vtx TXS TXW PULSE(0 {vdd33} {tfirst + 5u} {tedge} {tedge} {0.25u - 2*tedge} {trow})
+
+vtxw TXW TXLS PULSE(0 {vdd33 - txlow} {twarm + 5u} {tedge} {txfall} {0.25u - tedge} {trow} {nwarm})
+vtx TXS TXW PULSE(0 {vdd33 - txlow} {tfirst + 5u} {tedge} {txfall} {0.25u - tedge} {trow} 5)
 rtx TXS TX 1k
+
+vtrackh TRACKH 0 PWL(0 0 1u {vdd33})
+vtrackw TRACKW TRACKH PULSE(0 {-vdd33} {twarm + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} {nwarm})
+vtrack TRACKS TRACKW PULSE(0 {-vdd33} {tfirst + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} 5)
+rtrack TRACKS TRACK 1k
+
 vazw AZW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {3.4u - tedge} {trow} {nwarm})
-vaz AZS AZW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {3.4u - tedge} {trow})
+vaz AZS AZW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {3.4u - tedge} {trow} 5)
 raz AZS AZ 1k
 vshrw SHRW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {4.8u - tedge} {trow} {nwarm})
-vshr SHRS SHRW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {4.8u - tedge} {trow})
+vshr SHRS SHRW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {4.8u - tedge} {trow} 5)
 rshr SHRS SHR 1k
 vshsw SHSW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {7.8u - tedge} {trow} {nwarm})
-vshs SHSS SHSW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {7.8u - tedge} {trow})
+vshs SHSS SHSW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {7.8u - tedge} {trow} 5)
 rshs SHSS SHS 1k
 
 * photodiode: Q is the running total of generated charge in ke-, raised while TX is low
+* Each packet is generated just after the previous row's transfer, so the off TX holds it for a whole row.
+.param tgen=5.6u
 xppd PD PPDQ ppd
-vq PPDQ 0 PWL(0 0 {t50 + 1u} 0 {t50 + 2u} 0.05 {t250 + 1u} 0.05 {t250 + 2u} 0.3 {t500 + 1u} 0.3 {t500 + 2u} 0.8)
+vq PPDQ 0 PWL(0 0 {tfirst + tgen} 0 {tfirst + tgen + 0.2u} 0.05 {t50 + tgen} 0.05 {t50 + tgen + 0.2u} 0.3
++ {t250 + tgen} 0.3 {t250 + tgen + 0.2u} 0.8)
 
 * array leakage during the pause, raised so that 20 us stands for a long exposure at 105 C
 ileak COL 0 PWL(0 0 {twarm + nwarm*trow} 0 {twarm + nwarm*trow + 0.1u} 100n {tfirst - 0.1u} 100n {tfirst} 0)
 
+* an unselected pixel's photodiode overflowing into its sense node
+iover SN_OFF 0 PWL(0 0 1u 0 2u 1n)
+
 * ADC sampling capacitor
 xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A hespix
+xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL SN OUT_A SN_OFF hespix
 
 * The TX fall splits its channel charge between SN and the stiff PD node within
 * a few ns. At the default trtol and reltol the trapezoid rule misplaces up to
@@ -61,30 +84,60 @@ xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A he
 .tran 5n {tend}
 
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row
-* the last warm-up row is a steady dark row, read before the pause
+* the last warm-up row is the steady dark row, read before the pause; the row after 500 e- is dark
 .meas tran col_shr_warm find v(col) at={twarm + (nwarm - 1)*trow + 4.8u}
 .meas tran col_shs_warm find v(col) at={twarm + (nwarm - 1)*trow + 7.8u}
+.meas tran outa_shr_warm find v(out_a) at={twarm + (nwarm - 1)*trow + 4.8u}
+.meas tran outa_shs_warm find v(out_a) at={twarm + (nwarm - 1)*trow + 7.8u}
+.meas tran out_hold_warm find v(out) at={twarm + (nwarm - 1)*trow + 7.95u}
+.meas tran outa_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + 3.45u} to={twarm + (nwarm - 1)*trow + 7.8u}
+.meas tran outa_late_max_warm max v(out_a) from={twarm + (nwarm - 1)*trow + 7.6u} to={twarm + (nwarm - 1)*trow + 7.8u}
+.meas tran outa_late_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + 7.6u} to={twarm + (nwarm - 1)*trow + 7.8u}
 .meas tran col_shr_r0 find v(col) at={tfirst + 4.8u}
 .meas tran col_shs_r0 find v(col) at={tfirst + 7.8u}
 .meas tran outa_shr_r0 find v(out_a) at={tfirst + 4.8u}
 .meas tran outa_shs_r0 find v(out_a) at={tfirst + 7.8u}
 .meas tran out_hold_r0 find v(out) at={tfirst + 7.95u}
+.meas tran outa_min_r0 min v(out_a) from={tfirst + 3.45u} to={tfirst + 7.8u}
+.meas tran outa_late_max_r0 max v(out_a) from={tfirst + 7.6u} to={tfirst + 7.8u}
+.meas tran outa_late_min_r0 min v(out_a) from={tfirst + 7.6u} to={tfirst + 7.8u}
 .meas tran col_shr_r50 find v(col) at={t50 + 4.8u}
 .meas tran col_shs_r50 find v(col) at={t50 + 7.8u}
 .meas tran outa_shr_r50 find v(out_a) at={t50 + 4.8u}
 .meas tran outa_shs_r50 find v(out_a) at={t50 + 7.8u}
 .meas tran out_hold_r50 find v(out) at={t50 + 7.95u}
+.meas tran outa_min_r50 min v(out_a) from={t50 + 3.45u} to={t50 + 7.8u}
+.meas tran outa_late_max_r50 max v(out_a) from={t50 + 7.6u} to={t50 + 7.8u}
+.meas tran outa_late_min_r50 min v(out_a) from={t50 + 7.6u} to={t50 + 7.8u}
 .meas tran col_shr_r250 find v(col) at={t250 + 4.8u}
 .meas tran col_shs_r250 find v(col) at={t250 + 7.8u}
 .meas tran outa_shr_r250 find v(out_a) at={t250 + 4.8u}
 .meas tran outa_shs_r250 find v(out_a) at={t250 + 7.8u}
 .meas tran out_hold_r250 find v(out) at={t250 + 7.95u}
+.meas tran outa_min_r250 min v(out_a) from={t250 + 3.45u} to={t250 + 7.8u}
+.meas tran outa_late_max_r250 max v(out_a) from={t250 + 7.6u} to={t250 + 7.8u}
+.meas tran outa_late_min_r250 min v(out_a) from={t250 + 7.6u} to={t250 + 7.8u}
 .meas tran col_shr_r500 find v(col) at={t500 + 4.8u}
 .meas tran col_shs_r500 find v(col) at={t500 + 7.8u}
 .meas tran outa_shr_r500 find v(out_a) at={t500 + 4.8u}
 .meas tran outa_shs_r500 find v(out_a) at={t500 + 7.8u}
 .meas tran out_hold_r500 find v(out) at={t500 + 7.95u}
+.meas tran outa_min_r500 min v(out_a) from={t500 + 3.45u} to={t500 + 7.8u}
+.meas tran outa_late_max_r500 max v(out_a) from={t500 + 7.6u} to={t500 + 7.8u}
+.meas tran outa_late_min_r500 min v(out_a) from={t500 + 7.6u} to={t500 + 7.8u}
+.meas tran col_shr_rlag find v(col) at={tlag + 4.8u}
+.meas tran col_shs_rlag find v(col) at={tlag + 7.8u}
+.meas tran outa_shr_rlag find v(out_a) at={tlag + 4.8u}
+.meas tran outa_shs_rlag find v(out_a) at={tlag + 7.8u}
+.meas tran out_hold_rlag find v(out) at={tlag + 7.95u}
+.meas tran outa_min_rlag min v(out_a) from={tlag + 3.45u} to={tlag + 7.8u}
+.meas tran outa_late_max_rlag max v(out_a) from={tlag + 7.6u} to={tlag + 7.8u}
+.meas tran outa_late_min_rlag min v(out_a) from={tlag + 7.6u} to={tlag + 7.8u}
 .meas tran vclamp_v find v(vclamp) at={tfirst + 7.95u}
+
+* the 500 e- packet in the photodiode, from just after the 250 e- row's transfer to just before its own
+.meas tran store_held_ke find v(xppd.store) at={t500 + 4.95u}
+.meas tran store_empty_ke find v(xppd.store) at={t250 + tgen - 0.05u}
 
 * follower terminal pairs over the whole run, power-up and SEL edges included
 .meas tran pair_sel_gs_min min par('v(sn)-v(col)')
@@ -93,17 +146,23 @@ xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUT_A he
 .meas tran pair_sel_gd_max max par('v(sn)-v(xch.xcore.xpix.fd)')
 .meas tran pair_sel_sd_min min par('v(col)-v(xch.xcore.xpix.fd)')
 .meas tran pair_sel_sd_max max par('v(col)-v(xch.xcore.xpix.fd)')
-.meas tran pair_off_gs_min min par('-v(col)')
-.meas tran pair_off_gs_max max par('-v(col)')
-.meas tran pair_off_gd_min min par('-v(xch.xcore.xoff.fd)')
-.meas tran pair_off_gd_max max par('-v(xch.xcore.xoff.fd)')
+.meas tran pair_off_gs_min min par('v(sn_off)-v(col)')
+.meas tran pair_off_gs_max max par('v(sn_off)-v(col)')
+.meas tran pair_off_gd_min min par('v(sn_off)-v(xch.xcore.xoff.fd)')
+.meas tran pair_off_gd_max max par('v(sn_off)-v(xch.xcore.xoff.fd)')
 .meas tran pair_off_sd_min min par('v(col)-v(xch.xcore.xoff.fd)')
 .meas tran pair_off_sd_max max par('v(col)-v(xch.xcore.xoff.fd)')
+.meas tran pair_clamp_gs_min min par('v(xch.xcore.xsrc.rep)-v(col)')
+.meas tran pair_clamp_gs_max max par('v(xch.xcore.xsrc.rep)-v(col)')
+.meas tran pair_clamp_gd_min min par('v(xch.xcore.xsrc.rep)-v(xch.xcore.xsrc.clampd)')
+.meas tran pair_clamp_gd_max max par('v(xch.xcore.xsrc.rep)-v(xch.xcore.xsrc.clampd)')
+.meas tran pair_clamp_sd_min min par('v(col)-v(xch.xcore.xsrc.clampd)')
+.meas tran pair_clamp_sd_max max par('v(col)-v(xch.xcore.xsrc.clampd)')
 
 * sense node after the packets
 .meas tran sn_min_v min v(sn) from={tfirst} to={tend}
 
-* mean power of the four measured rows
+* mean power of the measured rows
 .meas tran i33_avg avg i(vdd33) from={tfirst} to={tend}
 .meas tran i18_avg avg i(vdd18) from={tfirst} to={tend}
 .meas tran p33_w param='-i33_avg*vdd33'

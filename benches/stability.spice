@@ -1,7 +1,7 @@
 * hespix stability: loop gain broken at the amplifier output, amplify and auto-zero configurations, Tian's method
 .include ../cells/hespix.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.23
+.param vdd=1.8 vdd33=3.3 vrst=0.23 txlow=-0.5
 * configuration and probe selectors, changed by alterparam below
 .param autozero=0 vinj=1 iinj=0 azhold=0 shift=0
 
@@ -11,14 +11,18 @@ vdd33 VDD33 0 {vdd33}
 ibias IBIAS 0 1u
 vrsts VRSTS 0 {vrst}
 rrst VRSTS VRST 1k
+vtxls TXLS 0 {txlow}
+rtxl TXLS TXL 1k
 
 * pixel selected and held in reset, so the sense node has a defined level and COL sits at its reset value
 vsels SELS 0 {vdd33}
 rsel SELS SEL 1k
 vrstg RSTS 0 {vdd33}
 rrstg RSTS RST 1k
-vtxs TXS 0 0
+vtxs TXS 0 {txlow}
 rtx TXS TX 1k
+vtracks TRACKS 0 {vdd33}
+rtrack TRACKS TRACK 1k
 * empty photodiode at its pinning level
 vpds PDS 0 0.1
 rpd PDS PD 1k
@@ -37,7 +41,7 @@ xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * loop probe between the amplifier output and its feedback return
 * A DC shift in the probe moves OUT_A by -shift while the inputs stay at VREF, so the
 * auto-zero loop can be measured across the signal swing.
-xch VDD33 VDD18 0 IBIAS VRST PD RST TX SEL AZ SHR SHS OUT VCLAMP COL SN OUTA FB hespix_core
+xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL SN OUTA FB SN_OFF hespix_core
 vprobe FB OUTA dc {shift} ac {vinj}
 iprobe 0 FB dc 0 ac {iinj}
 

@@ -1,31 +1,41 @@
 * colamp: folded-cascode column amplifier with capacitive gain of 16 and auto-zero
-.subckt colamp COL OUT_A FB AZ VREF VBP VBPC VBN VBNC VDD18 VSS
+.subckt colamp COL OUT_A FB AZ TRACK VREF VBP VBPC VBN VBNC VDD18 VSS
+
+* input hold switch, open while TX is high
+* The transfer pulse lifts the sense node by 0.4 V and the column follows it at the slew rate, far more than
+* the 10 to 20 mV that the amplifier can take before its output leaves the linear range. While the switch is
+* open the input capacitors hold the column's reset level. Each open and close returns the same charge, so it
+* leaves no pedestal once COL drives CIN again. A thick-oxide device takes the 3.3 V gate; W 1 um gives about
+* 20 kOhm at ss_cold with COL at 1.6 V, 30 ns against Cin.
+xmtrack COL TRACK CIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input capacitor, 16 units of the feedback unit for ratio
-xcin1  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF unit, kT/C and area against matching
-xcin2  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin3  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin4  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin5  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin6  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin7  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin8  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin9  COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin10 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin11 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin12 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin13 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin14 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin15 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
-xcin16 COL INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin1  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF unit, kT/C and area against matching
+xcin2  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin3  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin4  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin5  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin6  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin7  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin8  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin9  CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin10 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin11 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin12 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin13 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin14 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin15 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
+xcin16 CIN INN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ same unit
 
 * feedback capacitor and auto-zero switch
 xcf INN FB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ one unit, gain of 16
 xmaz INN AZ FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.7 kOhm at ss_cold, little injected charge
 
 * reference sampled during auto-zero and held on the + input
-xmref INP AZ VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least injected charge
-xchold INP VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF, injection times 17 stays small
+* At 105 C each switch's junction leaks 1 to 3 pA, which moved OUT_A by 10 mV/us. The + input's switch
+* and capacitance match the - input's (Cin plus Cf), so both inputs droop alike and the output stays.
+xmref INP AZ VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the AZ switch's twin
+xchold INP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF, Cin plus Cf
 
 * input pair, + side folds into the mirror diode
 xmtail TAIL VBP VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ 10 uA, ten reference fingers

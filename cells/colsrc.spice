@@ -1,6 +1,6 @@
-* hespix column source: cascode PMOS mirror with a park clamp switched by SEL
+* hespix column source: cascode PMOS mirror with a column clamp switched by SEL and TX
 
-.subckt colsrc COL SEL ICOL VDD33 VSS
+.subckt colsrc COL SEL RST TX VRST ICOL VDD33 VSS
 
 * SEL inverter
 * minimum size, it drives one switch gate
@@ -34,25 +34,43 @@ xrf2 GF1 VSS GF GF1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
 * 1 pF to the supply, so the output starts off at power-up
 xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* 2 uA output, four fingers of the reference
-xout OUTM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* four fingers of the reference cascode
-xoutc COL GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 uA output, eight fingers of the reference
+* The column settles with the follower's gm against about 6.5 pF, and at 2 uA it was still moving
+* 3 mV at OUT_A in the last 200 ns before SHS.
+xout OUTM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=8
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+* eight fingers of the reference cascode
+xoutc COL GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=8
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* park clamp, on while SEL is low
-* The column current never stops: while SEL is low a pixel-type follower with its gate
-* on VSS takes it and parks COL one gate-source voltage up, at the level a dark row
-* leaves, so the first row after a pause starts where every other row does. The column
-* does not settle within the reset, and any step it still has to make couples into the
-* sense node and shifts its reset level. Keeping the output on also keeps its drains
-* from swinging at each SEL edge and kicking the filtered gate.
-* the pixel follower's width, L 1.25 um puts the park level at the dark-row level
-xclamp CLAMPD VSS COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=1.25 nf=1
+* replica sense node
+* It is reset with the pixel's RST and takes the same charge kick when RST falls (30 to 60 mV over the
+* corners), so it holds the level that a dark sense node holds after reset. The switch and the capacitor
+* are ten times the pixel's, which keeps the kick's ratio but makes the node stiff against the clamp's
+* drain, which swings by over a volt when the clamp switches. It has no transfer gate, because an off gate
+* at 0 V leaks the node away at 105 C, so its kick comes out a few mV larger than the pixel's.
+* ten pixel reset switches
+xrep REP RST VRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 nf=1
++ ad=1.218 as=1.218 pd=9.24 ps=9.24
+* ten pixel sense-node capacitors, about 27 fF
+xrepcap REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+
+* column clamp, on while SEL is low and while TX is high
+* The column current never stops: while SEL is low the clamp takes it and parks COL where the selected
+* pixel puts it while RST is high, so the first row after a pause starts as every other row does. While
+* TX is high the clamp holds COL at the dark level: the transfer lifts the sense node by about 0.4 V and
+* turns the pixel follower off, and without the clamp the column current lifts COL by up to 0.2 V, which
+* takes most of the CDS interval to settle back. The clamp is a replica of the pixel follower on the
+* replica sense node, so it tracks the dark level over the corners, and when TX falls COL only has the
+* signal step left to settle.
+* the pixel follower's size
+xclamp CLAMPD REP COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, as the pixel's select switch
-xclampsw CLAMPD SELB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+xclampsel CLAMPD SELB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same, on the TX phase
+xclamptx CLAMPD TX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends colsrc

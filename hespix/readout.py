@@ -4,56 +4,60 @@ import sys
 
 from hespix.ngspice import MeasurementError, read_log
 
-ROWS = (0, 50, 250, 500)
+# the steady dark row before the pause, the first row after it, the packets, and a dark row after 500 e-
+ROWS = ("warm", "r0", "r50", "r250", "r500", "rlag")
 PACKETS = (50, 250, 500)
 COLUMN_GAIN = 16.0
-PAIRS = ("pair_sel_gs", "pair_sel_gd", "pair_sel_sd", "pair_off_gs", "pair_off_gd", "pair_off_sd")
+FULL_PACKET = 500
+PAIRS = tuple(f"pair_{follower}_{pair}" for follower in ("sel", "off", "clamp") for pair in ("gs", "gd", "sd"))
+PROBES = ("col_shr", "col_shs", "outa_shr", "outa_shs", "out_hold", "outa_min", "outa_late_max", "outa_late_min")
 
 
 def names():
     """Every value the deck must print."""
-    rows = [f"{probe}_r{electrons}"
-            for electrons in ROWS
-            for probe in ("col_shr", "col_shs", "outa_shr", "outa_shs", "out_hold")]
+    rows = [f"{probe}_{row}" for row in ROWS for probe in PROBES]
     pairs = [f"{pair}_{end}" for pair in PAIRS for end in ("min", "max")]
-    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "col_shr_warm", "col_shs_warm"]
+    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "store_held_ke", "store_empty_ke"]
 
 
 def figures(values):
-    """Figures of the readout bench from its printed values (volts, watts)."""
+    """Figures of the readout bench from its printed values (volts, watts, ke-)."""
 
     # CDS differences: the column falls with charge, the inverting amplifier output rises
-    column = {n: values[f"col_shr_r{n}"] - values[f"col_shs_r{n}"] for n in ROWS}
-    output = {n: values[f"outa_shs_r{n}"] - values[f"outa_shr_r{n}"] for n in ROWS}
+    column = {row: values[f"col_shr_{row}"] - values[f"col_shs_{row}"] for row in ROWS}
+    output = {row: values[f"outa_shs_{row}"] - values[f"outa_shr_{row}"] for row in ROWS}
 
     for supply in ("p33_w", "p18_w"):
         if values[supply] < 0:
             raise MeasurementError(f"{supply} = {values[supply]:.4g} W: a supply that delivers negative power is a sign slip")
 
-    # closed-loop gain, dark row subtracted; a packet that did not move the column more than the dark row
-    # leaves its gain, and so the gain error, undefined
-    gains, undefined = {}, []
-    for n in PACKETS:
-        column_step = column[n] - column[0]
-        if column_step > 0:
-            gains[n] = (output[n] - output[0]) / column_step
-        else:
-            undefined.append(f"the {n} e- row moved the column by {column[n]:.4g} V, not more than the dark row's "
-                             f"{column[0]:.4g} V, so its gain is undefined")
-
-    # the dark row, read first after the pause, against the steady dark row before it
-    volts_per_electron = (column[500] - column[0]) / 500
+    # every row is taken against the steady dark row
+    volts_per_electron = (column["r500"] - column["warm"]) / FULL_PACKET
     if volts_per_electron == 0:
         raise MeasurementError("the 500 e- row moved the column exactly as the dark row did, so there is no conversion gain")
-    steady_dark = values["col_shr_warm"] - values["col_shs_warm"]
+
+    # closed-loop gain; a packet that did not move the column more than the dark row leaves it undefined
+    gains, undefined = {}, []
+    for electrons in PACKETS:
+        row = f"r{electrons}"
+        column_step = column[row] - column["warm"]
+        if column_step > 0:
+            gains[electrons] = (output[row] - output["warm"]) / column_step
+        else:
+            undefined.append(f"the {electrons} e- row moved the column by {column[row]:.4g} V, not more than the "
+                             f"dark row's {column['warm']:.4g} V, so its gain is undefined")
 
     result = {
         "cg_uv_per_e": volts_per_electron * 1e6,
-        "first_row_error_e": (column[0] - steady_dark) / volts_per_electron,
+        "first_row_error_e": (column["r0"] - column["warm"]) / volts_per_electron,
+        "lag_e": (column["rlag"] - column["warm"]) / volts_per_electron,
+        "retention_loss_e": FULL_PACKET - (values["store_held_ke"] - values["store_empty_ke"]) * 1e3,
         "pair_max_v": max(abs(values[f"{pair}_{end}"]) for pair in PAIRS for end in ("min", "max")),
         "power_uw": (values["p33_w"] + values["p18_w"]) * 1e6,
-        "signal_500e_mv": (values["out_hold_r500"] - values["out_hold_r0"]) * 1e3,
-        "dark_pedestal_mv": (values["out_hold_r0"] - values["vclamp_v"]) * 1e3,
+        "signal_500e_mv": (values["out_hold_r500"] - values["out_hold_warm"]) * 1e3,
+        "dark_pedestal_mv": (values["out_hold_warm"] - values["vclamp_v"]) * 1e3,
+        "outa_min_v": min(values[f"outa_min_{row}"] for row in ROWS),
+        "settle_mv": max(values[f"outa_late_max_{row}"] - values[f"outa_late_min_{row}"] for row in ROWS) * 1e3,
     }
     if not undefined:
         result["gain_error_pct"] = max(abs(gains[n] / COLUMN_GAIN - 1) for n in PACKETS) * 100
