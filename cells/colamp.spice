@@ -32,10 +32,8 @@ xcf INN FB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ one unit, gain of 16
 xmaz INN AZ FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.7 kOhm at ss_cold, little injected charge
 
 * reference sampled during auto-zero and held on the + input
-* At 105 C each switch's junction leaks 1 to 3 pA, which moved OUT_A by 10 mV/us. The + input's switch
-* and capacitance match the - input's (Cin plus Cf), so both inputs droop alike and the output stays.
-xmref INP AZ VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the AZ switch's twin
-xchold INP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF, Cin plus Cf
+xmref INP AZ VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least injected charge
+xchold INP VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF, injection times 17 stays small
 
 * input pair, + side folds into the mirror diode
 xmtail TAIL VBP VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ 10 uA, ten reference fingers

@@ -7,34 +7,43 @@ from pathlib import Path
 import pytest
 
 from hespix.ngspice import MeasurementError, read_values
-from hespix.readout import PAIRS, figures, names
+from hespix.readout import PAIRS, ROWS, figures, names
 
 ROOT = Path(__file__).parents[1]
 
 CONVERSION_GAIN = 50e-6
-GAINS = {50: 16 * 0.99, 250: 16 * 1.02, 500: 16 * 0.965}
+GAINS = {"r50": 16 * 0.99, "r250": 16 * 1.02, "r500": 16 * 0.965}
+PACKETS = {"warm": 0, "r0": 10, "r50": 50, "r250": 250, "r500": 500, "rlag": -4}
+PEDESTAL = 2e-3
 
 
 def bench_values(gains=GAINS, pairs=None):
-    """Values a readout deck would print for a 50 uV/e- pixel and the given column gains."""
+    """Values a readout deck would print for a 50 uV/e- pixel and the given column gains.
+
+    Every row moves the column by a 2 mV dark pedestal plus its packet; the first row after the pause reads
+    10 e- and the dark row after 500 e- reads -4 e- against the steady dark row.
+    """
     values = {}
-    for electrons in (0, 50, 250, 500):
-        # the dark row still moves the column 2 mV and OUT_A 30 mV (TX feedthrough)
-        column = 2e-3 + CONVERSION_GAIN * electrons
-        output = 30e-3 + (gains[electrons] * CONVERSION_GAIN * electrons if electrons else 0)
-        values[f"col_shr_r{electrons}"] = 1.40
-        values[f"col_shs_r{electrons}"] = 1.40 - column
-        values[f"outa_shr_r{electrons}"] = 0.45
-        values[f"outa_shs_r{electrons}"] = 0.45 + output
-        values[f"out_hold_r{electrons}"] = 0.46 + 0.78 * output
+    for row, electrons in PACKETS.items():
+        column = PEDESTAL + CONVERSION_GAIN * electrons
+        # the dark pedestal moves OUT_A by 30 mV, the charge by the row's own gain
+        output = 30e-3 + gains.get(row, 16.0) * CONVERSION_GAIN * electrons
+        values[f"col_shr_{row}"] = 1.40
+        values[f"col_shs_{row}"] = 1.40 - column
+        values[f"outa_shr_{row}"] = 0.45
+        values[f"outa_shs_{row}"] = 0.45 + output
+        values[f"out_hold_{row}"] = 0.46 + 0.78 * output
+        values[f"outa_min_{row}"] = 0.44
+        values[f"outa_late_max_{row}"] = 0.45 + output
+        values[f"outa_late_min_{row}"] = 0.45 + output - 0.5e-3
 
     for index, pair in enumerate(PAIRS):
         values[f"{pair}_min"] = -0.1 * index
-        values[f"{pair}_max"] = 1.0 + 0.05 * index
+        values[f"{pair}_max"] = 1.0 + 0.02 * index
     values.update(pairs or {})
 
-    # the steady dark row before the pause moved the column 1.5 mV, 0.5 mV (10 e-) less than the first row
-    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, col_shr_warm=1.40, col_shs_warm=1.40 - 1.5e-3)
+    # 499.5 e- of the 500 e- packet still in the photodiode at its transfer
+    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5025, store_empty_ke=0.003)
     return values
 
 
@@ -56,33 +65,42 @@ def test_figures():
     assert result["cg_uv_per_e"] == pytest.approx(50.0, rel=1e-6)
     assert result["gain_error_pct"] == pytest.approx(3.5, rel=1e-6)
     assert result["gain_r250"] == pytest.approx(16.32, rel=1e-6)
-    assert result["pair_max_v"] == pytest.approx(1.25, rel=1e-6)
+    assert result["pair_max_v"] == pytest.approx(1.16, rel=1e-6)
     assert result["power_uw"] == pytest.approx(40.5, rel=1e-6)
     assert result["signal_500e_mv"] == pytest.approx(0.78 * 0.965 * 16 * 25, rel=1e-6)
     assert result["dark_pedestal_mv"] == pytest.approx(10 + 0.78 * 30, rel=1e-6)
+    assert result["retention_loss_e"] == pytest.approx(0.5, abs=1e-9)
+    assert result["outa_min_v"] == pytest.approx(0.44, rel=1e-9)
+    assert result["settle_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
-def test_first_row_error():
-    assert run(bench_values())["first_row_error_e"] == pytest.approx(10.0, rel=1e-6)
+def test_first_row_and_lag():
+    result = run(bench_values())
+    assert result["first_row_error_e"] == pytest.approx(10.0, rel=1e-6)
+    assert result["lag_e"] == pytest.approx(-4.0, rel=1e-6)
 
 
 def test_no_conversion_gain_fails():
     values = bench_values()
-    values["col_shs_r500"] = values["col_shs_r0"]
+    values["col_shs_r500"] = values["col_shs_warm"]
     with pytest.raises(MeasurementError, match="no conversion gain"):
         figures(read_values(bench_log(values), names()))
 
 
-def test_first_row_error_sign():
+def test_steady_dark_row_is_the_reference():
+    # a first row after the pause that reads 100 e- moves neither the gain nor the conversion gain
     values = bench_values()
-    values["col_shs_warm"] = 1.40 - 2.5e-3
-    assert run(values)["first_row_error_e"] == pytest.approx(-10.0, rel=1e-6)
+    values["col_shs_r0"] = 1.40 - PEDESTAL - CONVERSION_GAIN * 100
+    result = run(values)
+    assert result["cg_uv_per_e"] == pytest.approx(50.0, rel=1e-6)
+    assert result["first_row_error_e"] == pytest.approx(100.0, rel=1e-6)
+    assert result["gain_error_pct"] == pytest.approx(3.5, rel=1e-6)
 
 
 def test_swapped_column_edges_fail():
     values = bench_values()
-    for electrons in (0, 50, 250, 500):
-        shr, shs = f"col_shr_r{electrons}", f"col_shs_r{electrons}"
+    for row in ROWS:
+        shr, shs = f"col_shr_{row}", f"col_shs_{row}"
         values[shr], values[shs] = values[shs], values[shr]
     result, undefined = figures(read_values(bench_log(values), names()))
     assert "gain_error_pct" not in result and len(undefined) == 3
@@ -91,41 +109,57 @@ def test_swapped_column_edges_fail():
 
 def test_swapped_output_edges_give_huge_gain_error():
     values = bench_values()
-    for electrons in (0, 50, 250, 500):
-        shr, shs = f"outa_shr_r{electrons}", f"outa_shs_r{electrons}"
+    for row in ROWS:
+        shr, shs = f"outa_shr_{row}", f"outa_shs_{row}"
         values[shr], values[shs] = values[shs], values[shr]
     assert run(values)["gain_error_pct"] > 190
 
 
 def test_packet_no_larger_than_dark_leaves_gain_error_out():
     values = bench_values()
-    values["col_shs_r50"] = values["col_shs_r0"]
+    values["col_shs_r50"] = values["col_shs_warm"]
     result, undefined = figures(read_values(bench_log(values), names()))
     assert "gain_error_pct" not in result and "gain_r50" not in result
     assert len(undefined) == 1 and "50 e-" in undefined[0]
     assert result["signal_500e_mv"] == pytest.approx(run(bench_values())["signal_500e_mv"])
 
 
+def test_retention_gain_is_negative_loss():
+    values = bench_values()
+    values["store_held_ke"] = 0.5045
+    assert run(values)["retention_loss_e"] == pytest.approx(-1.5, abs=1e-9)
+
+
 # worst of several
 @pytest.mark.parametrize("gains", [
-    {50: 16 * 1.045, 250: 16 * 0.99, 500: 16 * 1.01},
-    {50: 16 * 1.01, 250: 16 * 0.99, 500: 16 * 0.955},
+    {"r50": 16 * 1.045, "r250": 16 * 0.99, "r500": 16 * 1.01},
+    {"r50": 16 * 1.01, "r250": 16 * 0.99, "r500": 16 * 0.955},
 ], ids=["worst_first", "worst_last"])
 def test_worst_gain_error(gains):
     assert run(bench_values(gains=gains))["gain_error_pct"] == pytest.approx(4.5, rel=1e-6)
 
 
-@pytest.mark.parametrize("pair", ["pair_sel_gs_min", "pair_sel_gs_max", "pair_off_sd_min", "pair_off_sd_max"])
+@pytest.mark.parametrize("pair", ["pair_sel_gs_min", "pair_sel_gs_max", "pair_clamp_sd_min", "pair_clamp_sd_max"])
 def test_worst_pair(pair):
     worst = -1.72 if pair.endswith("min") else 1.72
     assert run(bench_values(pairs={pair: worst}))["pair_max_v"] == pytest.approx(1.72, rel=1e-9)
 
 
+@pytest.mark.parametrize("row", ["warm", "rlag"], ids=["first", "last"])
+def test_lowest_output_and_worst_settling(row):
+    values = bench_values()
+    values[f"outa_min_{row}"] = 0.31
+    values[f"outa_late_min_{row}"] = values[f"outa_late_max_{row}"] - 3e-3
+    result = run(values)
+    assert result["outa_min_v"] == pytest.approx(0.31, rel=1e-9)
+    assert result["settle_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
 # broken logs
 def test_missing_value_fails():
     values = bench_values()
-    del values["outa_shs_r250"]
-    with pytest.raises(MeasurementError, match="outa_shs_r250"):
+    del values["outa_late_max_r250"]
+    with pytest.raises(MeasurementError, match="outa_late_max_r250"):
         run(values)
 
 
@@ -142,7 +176,7 @@ def test_command_prints_figures(tmp_path):
     log.write_text(bench_log(bench_values()))
     done = subprocess.run([sys.executable, "-m", "hespix.readout", str(log)],
                           cwd=ROOT, capture_output=True, text=True, check=True)
-    printed = read_values(done.stdout, ["cg_uv_per_e", "gain_error_pct", "signal_500e_mv"])
+    printed = read_values(done.stdout, ["cg_uv_per_e", "gain_error_pct", "signal_500e_mv", "lag_e"])
     assert printed["cg_uv_per_e"] == pytest.approx(50.0, rel=1e-5)
 
 
