@@ -2,17 +2,19 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.23
+.param vdd=1.8 vdd33=3.3 vrst=0.33
 
 * row timing
 * The first SEL waits for the column and its filtered source to come up after power-up.
-.param trow=8.5u tedge=20n rstfall=0.2u txfall=0.1u twarm=14u nwarm=4 tpause=20u
-.param txlow=-0.5
+.param trow=8.5u tedge=20n rstfall=0.2u twarm=14u nwarm=4 tpause=20u
+* TX holds a 500 e- packet for a whole row at 105 C only well below 0 V; it falls slowly, so that its
+* channel charge goes to the sense node rather than back into the photodiode
+.param txlow=-1.5 txfall=0.4u rstlow=-0.5
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}
-* the amplifier's input is held from just after SHR until the column is back from the transfer
-.param trackoff=4.9u trackon={5.25u + txfall + 0.25u}
+* the amplifier's input is held from just after SHR until the clamp has let go during the TX fall
+.param trackoff=4.9u trackon=5.5u
 
 * supplies and bias ramp up together
 vdd18 VDD18 0 PWL(0 0 1u {vdd})
@@ -31,16 +33,18 @@ vsel SELS SELW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow} 5)
 rsel SELS SEL 1k
 
 * RST is high whenever SEL is low, and falls over 0.2 us to keep its channel charge off the sense node.
-* It falls to the TX low level: at 0 V the off switch passed a few pA from VRST into the sense node at
-* 105 C, and COL crept by 0.5 mV/us.
+* It falls below ground: at 0 V the off switch passed a few pA from VRST into the sense node at 105 C,
+* and COL crept by 0.5 mV/us.
 vrsth RSTH 0 PWL(0 0 1u {vdd33})
-vrstw RSTW RSTH PULSE(0 {txlow - vdd33} {twarm + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} {nwarm})
-vrstg RSTS RSTW PULSE(0 {txlow - vdd33} {tfirst + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} 5)
+vrstw RSTW RSTH PULSE(0 {rstlow - vdd33} {twarm + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} {nwarm})
+vrstg RSTS RSTW PULSE(0 {rstlow - vdd33} {tfirst + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} 5)
 rrstg RSTS RST 1k
 
 vtxw TXW TXLS PULSE(0 {vdd33 - txlow} {twarm + 5u} {tedge} {txfall} {0.25u - tedge} {trow} {nwarm})
 vtx TXS TXW PULSE(0 {vdd33 - txlow} {tfirst + 5u} {tedge} {txfall} {0.25u - tedge} {trow} 5)
 rtx TXS TX 1k
+* the bench photodiode's copy of the transfer gate
+vphotodiode photodiode_gate TX 0
 
 vtrackh TRACKH 0 PWL(0 0 1u {vdd33})
 vtrackw TRACKW TRACKH PULSE(0 {-vdd33} {twarm + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} {nwarm})
@@ -59,7 +63,7 @@ rshs SHSS SHS 1k
 
 * photodiode: Q is the running total of generated charge in ke-, raised while TX is low
 * Each packet is generated just after the previous row's transfer, so the off TX holds it for a whole row.
-.param tgen=5.6u
+.param tgen=5.8u
 xppd PD PPDQ ppd
 vq PPDQ 0 PWL(0 0 {tfirst + tgen} 0 {tfirst + tgen + 0.2u} 0.05 {t50 + tgen} 0.05 {t50 + tgen + 0.2u} 0.3
 + {t250 + tgen} 0.3 {t250 + tgen + 0.2u} 0.8)
@@ -82,6 +86,47 @@ xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL S
 * of false dark charge into the photodiode over the pause, so gmin is lowered.
 .options trtol=1 reltol=1e-4 gmin=1e-15
 .tran 5n {tend}
+
+* overlap of the transfer gate at PD for the bench photodiode, channel off, from two AC levels
+* The photodiode's store must not count the gate's overlap charge, so the bench photodiode supplies it apart,
+* fitted here to the kit's fixed and lightly doped overlap at this corner; a third level checks the fit.
+.control
+alter c.xppd.chold = 1n
+alter @vtx[acmag] = 1
+foreach shift 0 0.5 1
+  alter v.xppd.vsense dc = $shift
+  op
+  let level = v(photodiode_gate) - v(pd)
+  set level$shift = "$&level"
+  ac lin 1 1e6 1e6
+  let overlap = imag(i(v.xppd.vsense))/(2*pi*1e6)
+  set overlap$shift = "$&overlap"
+end
+alter v.xppd.vsense dc = 0
+alter c.xppd.chold = 0
+alter @vtx[acmag] = 0
+let level = vector(3)
+let level[0] = $level0
+let level[1] = $level0.5
+let level[2] = $level1
+let lifted = level + 0.02
+let depleted = 0.5*(lifted - sqrt(lifted*lifted + 0.08))
+let slope = 1 - 0.5*(1 - lifted/sqrt(lifted*lifted + 0.08))*(1 - 1/sqrt(1 - 4*depleted/0.6))
+let doped = ($overlap0 - $overlap0.5)/(slope[0] - slope[1])
+let fixed = $overlap0 - doped*slope[0]
+let check = $overlap1 - fixed - doped*slope[2]
+alter v.xppd.vfixed dc = fixed*1e15
+alter v.xppd.vdoped dc = doped*1e15
+let overlap_fixed_ff = fixed*1e15
+let overlap_doped_ff = doped*1e15
+let overlap_check_af = check*1e18
+echo overlap_fixed_ff = $&overlap_fixed_ff
+echo overlap_doped_ff = $&overlap_doped_ff
+echo overlap_check_af = $&overlap_check_af
+run
+* the .meas lines have run with the transient; quit before they run again
+quit
+.endc
 
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row
 * the last warm-up row is the steady dark row, read before the pause; the row after 500 e- is dark

@@ -40,7 +40,10 @@ xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xout OUTM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=8
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 * eight fingers of the reference cascode
-xoutc COL GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=8
+* Its gate sits on the reference diode, not on the filtered gate: COL's steps at SEL and TX kicked the
+* filtered gate through this device's gate-drain capacitance, and the column current then drifted for
+* several rows, 27 e- of false signal in the first row after a pause at the slow corners.
+xoutc COL ICOL OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=8
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * replica sense node

@@ -139,3 +139,116 @@ pause, but with the switched column source it moved the first-row error the othe
 and +42 e-), so it was kept only once the column source no longer switched, where it brought tt and ff_cold within
 3 e-. The model itself is unchanged; a better one needs an exchange law that is the same on both TX edges and
 carries no current at the pinned level before any gating.
+
+Amplifier driven to its rail by the transfer pulse
+--------------------------------------------------
+While TX was high the sense node rose by about 0.38 V, the follower turned off and the column current lifted COL
+by 0.165 V, which drove OUT_A to 0.035 V. OUT_A was still moving 6.5 mV over the last 0.2 us before SHS. A lower
+TX level, slower edges or a wider loop could not keep the amplifier linear, because COL may only move 10 to 20 mV
+while the amplifier's input is connected. The input capacitors now sit behind a switch (TRACK) that opens before TX
+rises and closes once TX has fallen, and a clamp in the column source holds COL at the dark level while TX is
+high.
+
+Column clamp on VRST
+--------------------
+A first clamp, a copy of the follower with its gate on VRST, held COL about 50 mV above the dark level while TX
+was high, because the sense node sits one RST charge kick below VRST after reset. When TX fell the column had to
+come back 50 to 75 mV, and OUT_A still moved 3 mV in the last 200 ns before SHS at ff_hot. The clamp's gate now
+sits on a replica sense node that RST resets and kicks like the pixel's.
+
+Replica sense node leaking or kicked
+------------------------------------
+With a dummy transfer gate at 0 V on it, the replica sense node leaked from 0.18 to 0.10 V within 4 us at ff_hot.
+Without the dummy but at the pixel's size, the clamp's drain, which swings by over a volt when the clamp switches,
+kicked the node down by 60 mV, so the clamp pulled COL 80 mV below the dark level during TX. The replica now has
+no transfer gate and is ten times the pixel's switch and capacitor.
+
+Column settling at 2 uA
+-----------------------
+With the clamp and the hold switch in place, OUT_A still moved 3.1 mV in the 200 ns before SHS at tt with 2 uA in
+the column. The column, now loaded by the unselected followers' gates as well, settles through the follower's gm,
+so the column current is 4 uA. Power at tt rose from 44 to 51.5 uW.
+
+OUT_A drift at 105 C
+--------------------
+At ff_hot OUT_A drifted by 10 mV/us in every row, dark rows too, so settle_mv read 2.7 mV with nothing left to
+settle. A longer auto-zero switch and a + input whose switch and capacitance matched the - input's were tried
+first and changed nothing. The cause was the off RST switch, with its gate at 0 V and VRST 50 mV above the reset
+sense node, which passed a few pA into the sense node, so COL crept up by 0.5 mV/us. RST now falls to the TX low
+level of -0.5 V, and the drift fell to 0.4 mV over 200 ns.
+
+Readout margin where the sense-node MiM comes out high
+------------------------------------------------------
+The sense node is mostly its MiM, so conversion gain falls with the capacitor corner: 37.9 uV/e- at ff and 105 C
+with capacitors high, where the 500 e- readout was 237 mV against 228. The clamp capacitor is now 2.5 pF and the
+hold 0.2 pF, so k is about 0.85 instead of 0.78.
+
+Bench photodiode counting the overlap charge
+--------------------------------------------
+The store counted the TX gate's overlap displacement at PD (650 to 1030 e-) as electrons, so the off gate drained
+it over a pause at 105 C and an emptied store took charge back from the sense node. The overlap charge at PD is now
+supplied apart from the store: a source reproduces the kit's overlap charge from a copy of the TX voltage on the
+global net photodiode_gate and from PD, and only the rest of the current at PD, the channel's, reaches the store.
+The bench ties photodiode_gate to TX and measures the overlap at its corner. In the pixel bench (TX low -1.5 V,
+400 ns fall) the first dark row after a 20 us pause now delivers within 0.04 e- of a steady dark row at all five
+corners, and the store holds between transfers only what the channel pushed back at the last TX fall (32 to
+126 e-). Left unconnected, photodiode_gate sits at 0 V and the model behaves as the first one did.
+
+Overlap read from the operating point
+-------------------------------------
+The kit's BSIM4 devices report in cgs only the intrinsic part: -2.5e-18 F for the off TX at ff_hot (gate at
+-0.3 V), against an overlap of 0.12 fF. The overlap is now the imaginary part of the current into PD for 1 V of AC
+on TX. The first such run read 0.0064 fF, because an empty photodiode floats (the clamp gives about 2e-10 S at PD)
+and no AC current flowed; the bench holds PD with 1 nF while it measures and removes it before the transient.
+
+Fixed overlap alone
+-------------------
+With one overlap capacitance measured at the TX low level (0.122 fF at tt), about 60 e- stayed in the store after
+every transfer (99 e- against 160 e- at tt, TX low -1 V, 200 ns fall). The lightly doped part of the kit's overlap
+(0.019 fF full) is depleted to 0.35 of its value at a gate 1.1 V below its source and grows back as TX rises; the
+constant capacitance missed that growth, and the store counted it as channel charge. Two .ac levels, 0.5 V apart,
+now fit the fixed and the doped part of the kit's overlap equation (ckappas 0.6); a third level, 1 V below, agrees
+within 0.0013 aF at every corner.
+
+Overlap current from ddt()
+--------------------------
+The overlap charge differentiated with ddt() in a B source ran off (store 170 ke-, PD at 38 V at tt). The charge
+now drives a 1 fF capacitor as a voltage, which the solver integrates as it does the device's own charges.
+
+Overlap supplied against the TX edge only
+-----------------------------------------
+Supplying the overlap current for the TX edge alone, C d(v(TX))/dt, left the overlap charge of PD's own excursion
+in the PD node: with an empty store PD rises to the sense-node level while TX is high, and at the fall the channel
+charge that brought it back was missing from the store. The lag of a dark row after a 500 e- row read 14 to 21 e-
+(TX low -1 V, 200 ns fall). Supplying C d(v(TX) - v(PD))/dt removes PD's own term and brought the lag to 6 to
+10 e-.
+
+Photodiode node lifted at the TX rise
+-------------------------------------
+With the overlap supplied apart, PD keeps only its junction and the channel's own charge. At each TX rise, once the
+store has emptied, PD floats up with the channel charge that the kit's model forms at the source before the channel
+conducts: 0.26 to 0.71 V above the sense node for under 1 ns a transfer, until the channel joins them. A
+faster transfer limit (store/1 ns) did not remove it and moved the lag by at most 0.12 e-, so the limit stays at
+store/5 ns. No charge is stored or lost in it; the store's lowest value over the run is -0.05 e-.
+
+Packet lost through the off TX at 105 C
+---------------------------------------
+With TX low at 0 V, a 500 e- packet held in the photodiode from just after one transfer to the next TX rise
+(7.3 us) lost 379 e- at ff_hot and 54 e- at ss_hot, into the sense node. At -0.5 V it lost 0.57 and 0.07 e-. TX
+low is now -1.5 V: the off current at ff_hot is about 3e-20 A, and the held packet's loss is below the bench's
+floor, where the 1e-15 S gmin adds 0.005 e- to the store over the hold. The off gate adds no GIDL to the sense
+node down to -2 V (the sense node's leakage at ff_hot is 0.445 pA from -0.9 to -2 V), and every
+gate-to-terminal voltage of TX stays within -1.73 and 3.63 V.
+
+Lag not reached by the TX fall
+------------------------------
+The dark row after a 500 e- row still reads 4.6 to 7.6 e- of lag (TX low -1.5 V, 400 ns fall; ss_hot 4.6, ff_hot
+4.8, tt 6.1, ss_cold 6.7, ff_cold 7.6) against its 5 e- row. During the fall PD follows the sense node until the
+channel can no longer carry the charge that the falling gate pushes back, then drops to its pinned level, and the
+store collects from then on (TX near 0.5 V). A 500 e- packet leaves the sense node 20 to 33 mV lower, so PD reaches
+its pinned level earlier and more charge stays behind. A slower linear fall helps little (ff_cold 7.9 e- at 200 ns,
+6.7 e- at 800 ns, 6.2 e- at 1.6 and 3.2 us), and so does a fall split into a fast part to 1 V and a slow rest
+(7.4 e-). A lower TX low level helps more (ff_cold at 400 ns: 8.4 e- at -1 V, 6.9 e- at -2 V, 5.7 e- at -3 V), but
+even -3 V with an 800 ns fall leaves 5.2 e- at ff_cold. Raising the reset level by 0.1 and 0.2 V gave 5.0 and
+3.7 e- at ff_cold (-1.5 V, 400 ns). The row needs more room between the sense node and the pinned level than the
+TX drive can give; it stays open.
