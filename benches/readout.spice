@@ -5,8 +5,9 @@
 .param vdd=1.8 vdd33=3.3 vrst=0.33
 
 * row timing
-* The first SEL waits for the column and its filtered source to come up after power-up.
-.param trow=8.5u tedge=20n rstfall=0.2u twarm=14u nwarm=4 tpause=20u
+* The first SEL waits 60 us for the column and its filtered source to come up after power-up: with 14 us the
+* filtered gate was still settling at ss_cold in the warm-up rows, and the steady dark row was not steady.
+.param trow=8.5u tedge=20n rstfall=0.2u twarm=60u nwarm=4 tpause=20u
 * TX holds a 500 e- packet for a whole row at 105 C only well below 0 V; it falls slowly, so that its
 * channel charge goes to the sense node rather than back into the photodiode
 .param txlow=-1.5 txfall=0.4u rstlow=-0.5
