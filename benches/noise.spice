@@ -2,7 +2,7 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.23 txlow=-0.5 azhold=0
+.param vdd=1.8 vdd33=3.3 vrst=0.23 txlow=-0.5 azhold=0 snhold=0 rhold=1e18
 
 * supplies and references
 vdd18 VDD18 0 {vdd}
@@ -14,12 +14,13 @@ vtxls TXLS 0 {txlow}
 rtxl TXLS TXL 1k
 
 * pins held in the amplify configuration of the CDS interval: SEL and TRACK high, AZ and SHR open, SHS closed
+* RST and AZ fall as in the readout's row in the transient that finds the sense node's reset level.
 vsel SELS 0 {vdd33}
-vrstg RSTS 0 {txlow}
+vrstg RSTS 0 dc {txlow} pwl(0 {vdd33} 0.6u {vdd33} 0.8u {txlow})
 vtx TXS 0 {txlow}
 vtrack TRACKS 0 {vdd33}
 rtrack TRACKS TRACK 1k
-vazs AZS 0 {azhold}
+vazs AZS 0 dc {azhold} pwl(0 {vdd} 3.4u {vdd} 3.42u 0)
 vshr SHRS 0 0
 vshs SHSS 0 {vdd}
 rsel SELS SEL 1k
@@ -41,6 +42,14 @@ xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL S
 * charge into the sense node, for the charge gain
 iq 0 SN dc 0 ac 1
 
+* sense node held at its level after reset
+* With only the off RST and TX gates on it, the sense node settles wherever their leakage puts it (0.04 V
+* at tt), not at the 0.17 V that the readout's sense node holds after RST falls. A noiseless resistor
+* holds it at the level found by the transient below. At 100 GOhm its pole lies near 450 Hz, where the
+* CDS weight is below 1e-4; it is held open (1e18) during that transient.
+vsnhold SNHOLD 0 {snhold}
+rsnhold SN SNHOLD {rhold} noisy=0
+
 * The amplifier's inputs float in this configuration, held only by the charge that AZ left, which a
 * DC solution can't see. AZ is therefore held just below threshold, at the lowest level that keeps both
 * inputs within 20 mV of VREF and the switch at 100 GOhm or less, as in the stability bench. The
@@ -52,6 +61,28 @@ iq 0 SN dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* sense-node level after reset, taken at the readout's SHR instant
+tran 5n 4.8u
+meas tran sn_reset_v find v(sn) at=4.8u
+set snreset = "$&sn_reset_v"
+alterparam snhold = $snreset
+alterparam rhold = 1e11
+reset
+* the loops' counters must live where every later plot sees them
+setplot const
+
+* The resistor's source is raised by the leakage drop across it, about 40 mV at ff_hot. The leakage
+* grows with the level, so a few passes are needed.
+let hold = $snreset
+let count = 0
+while count < 6
+  op
+  let hold = hold + $snreset - v(sn)
+  set hold = "$&hold"
+  alter vsnhold dc = $hold
+  let count = count + 1
+end
 
 * AZ hold level by bisection
 set low = 0
@@ -89,10 +120,11 @@ meas ac plateau find charge_response at=30k
 let corner_level = plateau * 0.7071
 meas ac f3db_hz when charge_response=$&corner_level fall=last
 
-* output noise, dense enough for the CDS weighting above 1/T
-noise v(out_a) iq dec 100 1 100meg
-* the spectrum is the plot made just before the integrated noise
+* output noise, dense enough for the CDS weighting above 1/T, with each device's own spectrum
+noise v(out_a) iq dec 100 1 100meg 1
+* the spectra are the plot made just before the integrated noise
 setplot previous
 wrdata noise_outa.dat onoise_spectrum
+wrdata noise_devices.dat all
 .endc
 .end

@@ -2,7 +2,8 @@
 
 ngspice has no periodic noise analysis, so this is an estimate. We weight the .noise spectrum at OUT_A by the
 CDS transfer function, add the kT/C of the clamp and hold capacitors and the auto-zero charge that has not
-settled when the clamp opens, and refer the sum to the sense node through the charge gain.
+settled when the clamp opens, and refer the sum to the sense node through the charge gain. Each device's own
+spectrum is weighted the same way, to rank the contributors.
 """
 
 import argparse
@@ -13,12 +14,20 @@ from pathlib import Path
 
 import numpy as np
 
-from hespix.ngspice import MeasurementError, read_log, read_wrdata
+from hespix.ngspice import MeasurementError, read_log, read_text, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 FEWEST_POINTS = 5
+CONTRIBUTORS = 5
+
+# The devices' weighted powers must add up to the total within this share; the kit's fully-on thick-oxide
+# switches give negative thermal noise, which ngspice writes as nan, and their net power stays out of the ranking.
+UNRESOLVED_SHARE = 0.02
+
+# the bench holds the sense node at its reset level through a resistor; further off than this, it did not
+SENSE_NODE_TOLERANCE = 2e-3
 
 
 def cds_weighted_power(frequency, density, interval):
@@ -62,6 +71,77 @@ def read_spectrum(path):
     return frequency, density
 
 
+def read_device_spectra(path):
+    """Frequency and each device's output noise density from a wrdata file of 'noise ... 1'.
+
+    A device column is named onoise.<device> or onoise_<device>; its parts (onoise.<device>.1overf,
+    onoise_<device>_thermal and the like) are further columns whose name extends a device's by '.' or '_'.
+    Returns the frequency, {device column: density} and {device column: {part: density}}. A density may be nan.
+    """
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if len(lines) < FEWEST_POINTS + 1:
+        raise MeasurementError(f"{path} holds fewer than {FEWEST_POINTS} points")
+    header = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path} has a line that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasurementError(f"{path}: rows do not match its header of {len(header)} names")
+    if header[0] != "frequency":
+        raise MeasurementError(f"{path} does not start with a frequency column")
+
+    frequency = table[:, 0]
+    if not np.all(np.isfinite(frequency)) or not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasurementError(f"{path}: the frequencies are not finite, positive and increasing")
+
+    names = {name: index for index, name in enumerate(header)
+             if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    devices, parts = {}, {}
+    for name, index in names.items():
+        owner = next((name[:cut] for cut in range(len(name) - 1, 0, -1)
+                      if name[cut] in "._" and name[:cut] in names), None)
+        if owner is None:
+            devices[name] = table[:, index]
+        else:
+            parts.setdefault(owner, {})[name[len(owner) + 1:]] = table[:, index]
+    if not devices:
+        raise MeasurementError(f"{path} holds no device spectra")
+    for name, density in devices.items():
+        if np.any(density[np.isfinite(density)] < 0) or np.any(np.isinf(density)):
+            raise MeasurementError(f"{path}: the density of {name} is negative or infinite")
+    return frequency, devices, parts
+
+
+def device_name(column):
+    """Instance path of a device column: onoise.m.xch.xpix.xsf.msky130_fd_pr__pfet_01v8 is xch.xpix.xsf."""
+    name = column[len("onoise") + 1:]
+    kind, _, rest = name.partition(".")
+    if kind == "m" and "." in rest:
+        return rest.rsplit(".", 1)[0]
+    return name
+
+
+def contributions(frequency, devices, interval):
+    """CDS-weighted power of each device in V^2, largest first; devices whose density is nan anywhere are left out."""
+    powers = [(cds_weighted_power(frequency, density, interval), device_name(column))
+              for column, density in devices.items() if np.all(np.isfinite(density))]
+    return [(name, power) for power, name in sorted(powers, key=lambda pair: pair[0], reverse=True)]
+
+
+def follower_terms(frequency, devices, parts, follower, interval):
+    """CDS-weighted flicker and channel thermal power of the follower, in V^2."""
+    columns = [column for column in devices if device_name(column) == follower]
+    if len(columns) != 1:
+        raise MeasurementError(f"the device spectra hold {len(columns)} devices named {follower}")
+    terms = parts.get(columns[0], {})
+    for part in ("1overf", "id"):
+        if part not in terms or not np.all(np.isfinite(terms[part])):
+            raise MeasurementError(f"the follower {follower} has no finite {part} spectrum")
+    return (cds_weighted_power(frequency, terms["1overf"], interval),
+            cds_weighted_power(frequency, terms["id"], interval))
+
+
 def temperature_kelvin(environment):
     text = environment.get("SIGNOFF_TEMP")
     if text is None:
@@ -76,13 +156,19 @@ def temperature_kelvin(environment):
 
 
 def figures(run_dir, kelvin, options):
-    """Noise terms at OUT_A in uV rms, the same in electrons, and their sum in electrons."""
+    """Noise terms at OUT_A in uV rms, the same in electrons, their sum in electrons, and the devices' shares.
+
+    Returns the figures and the ranked contributors as [(device, electrons)].
+    """
     run_dir = Path(run_dir)
     frequency, density = read_spectrum(run_dir / "noise_outa.dat")
-    values = read_log(run_dir / "run.log", ["outa_per_amp", "f_charge_hz", "f3db_hz"])
-    for name, value in values.items():
-        if value <= 0:
-            raise MeasurementError(f"{name} = {value:g} is not positive")
+    values = read_log(run_dir / "run.log", ["outa_per_amp", "f_charge_hz", "f3db_hz", "sn_reset_v", "sn_op_v"])
+    for name in ("outa_per_amp", "f_charge_hz", "f3db_hz"):
+        if values[name] <= 0:
+            raise MeasurementError(f"{name} = {values[name]:g} is not positive")
+    if abs(values["sn_op_v"] - values["sn_reset_v"]) > SENSE_NODE_TOLERANCE:
+        raise MeasurementError(f"the sense node sits at {values['sn_op_v']:g} V, not at its reset level of "
+                               f"{values['sn_reset_v']:g} V")
     kt = BOLTZMANN * kelvin
 
     # a current I at f carries a charge of I / (2 pi f)
@@ -100,7 +186,23 @@ def figures(run_dir, kelvin, options):
     result.update({f"{name}_uv": volts * 1e6 for name, volts in terms.items()})
     result.update({f"{name}_e": volts / charge_gain for name, volts in terms.items()})
     result["read_noise_e"] = math.sqrt(sum((volts / charge_gain)**2 for volts in terms.values()))
-    return result
+
+    # each device weighted as the total
+    device_frequency, devices, parts = read_device_spectra(run_dir / "noise_devices.dat")
+    if device_frequency.shape != frequency.shape or not np.allclose(device_frequency, frequency, rtol=1e-6, atol=0):
+        raise MeasurementError("the device spectra and the total spectrum are on different frequencies")
+    ranked = contributions(frequency, devices, options.cds_interval)
+    total = terms["noise_ota_path"]**2
+    unresolved = total - sum(power for _, power in ranked)
+    if abs(unresolved) > UNRESOLVED_SHARE * total:
+        raise MeasurementError(f"the devices' spectra leave {100 * unresolved / total:.1f}% of the total power "
+                               f"unexplained")
+    flicker, thermal = follower_terms(frequency, devices, parts, options.follower, options.cds_interval)
+    result["follower_flicker_e"] = math.sqrt(flicker) / charge_gain
+    result["follower_thermal_e"] = math.sqrt(thermal) / charge_gain
+    result["devices_unresolved_pct"] = 100 * unresolved / total
+    contributors = [(name, math.sqrt(power) / charge_gain) for name, power in ranked[:CONTRIBUTORS]]
+    return result, contributors
 
 
 def positive(text):
@@ -120,6 +222,7 @@ def parse(argv):
     parser.add_argument("--feedback-cap", type=positive, default=100e-15, help="F")
     parser.add_argument("--az-to-shr", type=positive, default=1.4e-6, help="s, from AZ falling to SHR falling")
     parser.add_argument("--clamp-gain", type=positive, default=0.78, help="OUT_A to OUT")
+    parser.add_argument("--follower", default="xch.xpix.xsf", help="instance path of the pixel follower")
     return parser.parse_args(argv)
 
 
@@ -128,7 +231,7 @@ def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
 
     try:
-        result = figures(options.run_dir, temperature_kelvin(environment), options)
+        result, contributors = figures(options.run_dir, temperature_kelvin(environment), options)
     except (MeasurementError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -136,6 +239,9 @@ def main(argv=None, environment=None):
     print("read noise estimate from .noise weighted by the CDS transfer function, with sampled kT/C terms")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    for rank, (device, electrons) in enumerate(contributors, 1):
+        print(f"contributor{rank}_e = {electrons:.6g}")
+        print(f"contributor{rank}_device: {device}")
     return 0
 
 

@@ -28,14 +28,40 @@ def single_pole_power(floor, pole, interval):
     return math.pi * pole * floor**2 * (1 - math.exp(-2 * math.pi * pole * interval))
 
 
-def write_run(run_dir, frequency, density, f3db=200e3):
+FOLLOWER = "onoise.m.xch.xpix.xsf.msky130_fd_pr__pfet_01v8"
+SINK = "onoise.m.xch.xamp.xmsink1.msky130_fd_pr__nfet_01v8"
+LINK = "onoise_r.xch.xbias.xrlink.rbody"
+SWITCH = "onoise.m.xch.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5"
+
+# share of the total noise power per device column; the follower splits into flicker and thermal parts
+SHARES = {FOLLOWER: 0.5, SINK: 0.3, LINK: 0.2}
+PARTS = {FOLLOWER + ".1overf": 0.35, FOLLOWER + ".id": 0.15, LINK + "_thermal": 0.2, LINK + "_1overf": 0.0}
+
+
+def write_devices(run_dir, frequency, density, shares=None, parts=None):
+    """A wrdata file of 'noise ... 1': the columns' densities are sqrt(share) times the total's."""
+    shares = SHARES if shares is None else shares
+    parts = PARTS if parts is None else parts
+    columns = {"frequency": frequency, "inoise_spectrum": density / 1e3}
+    for name, share in {**shares, **parts}.items():
+        columns[name] = np.sqrt(share) * density if share is not None else np.full_like(density, np.nan)
+    columns["onoise_spectrum"] = density
+    rows = [" " + " ".join(columns)]
+    rows += [" " + " ".join(f"{column[k]:.10e}" for column in columns.values()) for k in range(len(frequency))]
+    (run_dir / "noise_devices.dat").write_text("\n".join(rows) + "\n")
+
+
+def write_run(run_dir, frequency, density, f3db=200e3, sense_node=(0.152, 0.1521)):
     rows = [" frequency       onoise_spectrum"]
     rows += [f" {f:.8e}  {s:.8e} " for f, s in zip(frequency, density)]
     (run_dir / "noise_outa.dat").write_text("\n".join(rows) + "\n")
+    write_devices(run_dir, frequency, density)
 
     outa_per_amp = CHARGE_GAIN / (2 * math.pi * F_CHARGE * 1.602176634e-19)
     (run_dir / "run.log").write_text(
         "Circuit: * hespix noise\n"
+        f"sn_reset_v = {sense_node[0]:g}\n"
+        f"sn_op_v = {sense_node[1]:g}\n"
         f"outa_per_amp = {outa_per_amp:.8e}\n"
         f"f_charge_hz = {F_CHARGE:g}\n"
         f"f3db_hz = {f3db:g}\n")
@@ -144,7 +170,8 @@ def test_bad_spectrum_fails(tmp_path, capsys, fault):
     assert "noise:" in output.err
 
 
-@pytest.mark.parametrize("fault", ["no_spectrum_file", "no_log", "no_f3db", "garbled_f3db", "negative_gain"])
+@pytest.mark.parametrize("fault", ["no_spectrum_file", "no_log", "no_f3db", "garbled_f3db", "negative_gain",
+                                   "no_device_file", "no_sense_node"])
 def test_bad_run_fails(tmp_path, capsys, fault):
     frequency = grid(1.0, 1e9)
     write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
@@ -157,6 +184,10 @@ def test_bad_run_fails(tmp_path, capsys, fault):
         log.write_text(log.read_text().replace("f3db_hz", "f3db"))
     elif fault == "garbled_f3db":
         log.write_text(log.read_text().replace("f3db_hz = ", "f3db_hz = 2.0e5e5"))
+    elif fault == "no_device_file":
+        (tmp_path / "noise_devices.dat").unlink()
+    elif fault == "no_sense_node":
+        log.write_text(log.read_text().replace("sn_op_v", "sn_v"))
     else:
         log.write_text(log.read_text().replace("outa_per_amp = ", "outa_per_amp = -"))
 
@@ -172,3 +203,122 @@ def test_bad_temperature_fails(tmp_path, capsys, environment):
     code, output = run(tmp_path, capsys, environment=environment)
     assert code != 0
     assert "SIGNOFF_TEMP" in output.err
+
+
+# contributors per device
+def contributors(text):
+    """{rank: (device, electrons)} from the printed lines."""
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("contributor") and "_e = " in line:
+            values.setdefault(int(line[len("contributor"):line.index("_")]), [None, None])[1] = float(line.split(" = ")[1])
+        elif line.startswith("contributor") and "_device: " in line:
+            values.setdefault(int(line[len("contributor"):line.index("_")]), [None, None])[0] = line.split(": ")[1]
+    return {rank: tuple(pair) for rank, pair in values.items()}
+
+
+def test_contributors_weighted_as_the_total(tmp_path, capsys):
+    floor, pole = 50e-9, 700e3
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, floor, pole))
+    code, output = run(tmp_path, capsys)
+    assert code == 0, output.err
+
+    total_e = math.sqrt(single_pole_power(floor, pole, T)) / CHARGE_GAIN
+    ranked = contributors(output.out)
+    assert [device for device, _ in ranked.values()] == ["xch.xpix.xsf", "xch.xamp.xmsink1", "r.xch.xbias.xrlink.rbody"]
+    for rank, share in zip(ranked, (0.5, 0.3, 0.2)):
+        assert ranked[rank][1] == pytest.approx(math.sqrt(share) * total_e, rel=0.01)
+
+    values = read_values(output.out, ["follower_flicker_e", "follower_thermal_e", "devices_unresolved_pct"])
+    assert values["follower_flicker_e"] == pytest.approx(math.sqrt(0.35) * total_e, rel=0.01)
+    assert values["follower_thermal_e"] == pytest.approx(math.sqrt(0.15) * total_e, rel=0.01)
+    assert abs(values["devices_unresolved_pct"]) < 0.01
+
+
+@pytest.mark.parametrize("order", [(FOLLOWER, SINK), (SINK, FOLLOWER)])
+def test_largest_first_in_either_order(tmp_path, capsys, order):
+    frequency = grid(1.0, 1e9)
+    density = single_pole(frequency, 50e-9, 700e3)
+    write_run(tmp_path, frequency, density)
+    shares = {FOLLOWER: 0.6, SINK: 0.4}
+    write_devices(tmp_path, frequency, density, shares={name: shares[name] for name in order},
+                  parts={FOLLOWER + ".1overf": 0.4, FOLLOWER + ".id": 0.2})
+    code, output = run(tmp_path, capsys)
+    assert code == 0, output.err
+    ranked = contributors(output.out)
+    assert ranked[1][0] == "xch.xpix.xsf" and ranked[2][0] == "xch.xamp.xmsink1"
+    assert ranked[1][1] / ranked[2][1] == pytest.approx(math.sqrt(0.6 / 0.4), rel=1e-6)
+
+
+def test_nan_device_left_out(tmp_path, capsys):
+    # a fully-on thick-oxide switch with negative thermal noise reads nan and carries no net power here
+    frequency = grid(1.0, 1e9)
+    density = single_pole(frequency, 50e-9, 700e3)
+    write_run(tmp_path, frequency, density)
+    write_devices(tmp_path, frequency, density, shares={**SHARES, SWITCH: None})
+    code, output = run(tmp_path, capsys)
+    assert code == 0, output.err
+    assert "xch.xpix.xsel" not in output.out
+    assert len(contributors(output.out)) == 3
+
+
+def spoil_devices(text):
+    lines = text.splitlines()
+    lines[5] = lines[5].replace("e-", "e*", 1)
+    return "\n".join(lines) + "\n"
+
+
+def negate_follower(text):
+    lines = text.splitlines()
+    column = lines[0].split().index(FOLLOWER)
+    words = lines[20].split()
+    words[column] = "-" + words[column]
+    lines[20] = " " + " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+SPOILED_DEVICES = {
+    "garbled": spoil_devices,
+    "rows_swapped": lambda text: swap_rows(text, 10, 11),
+    "other_grid": lambda text: text.replace("e+00 ", "e-01 ", 1),
+    "no_follower": lambda text: text.replace("xpix.xsf", "xpix.xsg"),
+    "no_follower_flicker": lambda text: text.replace(".1overf", ".2overf"),
+    "negative": negate_follower,
+}
+
+
+@pytest.mark.parametrize("fault", SPOILED_DEVICES)
+def test_bad_device_spectra_fail(tmp_path, capsys, fault):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    path = tmp_path / "noise_devices.dat"
+    text = path.read_text()
+    spoiled = SPOILED_DEVICES[fault](text)
+    assert spoiled != text
+    path.write_text(spoiled)
+
+    code, output = run(tmp_path, capsys)
+    assert code != 0
+    assert "noise:" in output.err
+
+
+@pytest.mark.parametrize("missing", [SINK, LINK])
+def test_devices_that_do_not_add_up_fail(tmp_path, capsys, missing):
+    frequency = grid(1.0, 1e9)
+    density = single_pole(frequency, 50e-9, 700e3)
+    write_run(tmp_path, frequency, density)
+    write_devices(tmp_path, frequency, density, shares={name: share for name, share in SHARES.items() if name != missing},
+                  parts={FOLLOWER + ".1overf": 0.35, FOLLOWER + ".id": 0.15})
+    code, output = run(tmp_path, capsys)
+    assert code != 0
+    assert "unexplained" in output.err
+
+
+@pytest.mark.parametrize("sense_node", [(0.152, 0.140), (0.152, 0.164), (0.04, 0.152)])
+def test_sense_node_off_its_reset_level_fails(tmp_path, capsys, sense_node):
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3), sense_node=sense_node)
+    code, output = run(tmp_path, capsys)
+    assert code != 0
+    assert "reset level" in output.err
