@@ -20,18 +20,18 @@ xref REFM ICOL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
 xrefc ICOL ICOL REFM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate filter
-* The reference chain's noise current is mirrored four times into the column and read as
-* signal, so the output gates sit behind an RC whose corner, about 25 to 100 kHz over the corners,
-* lies below the CDS band. The resistor is two long thick-oxide PMOS in triode, each in a well
-* of its own tied to its source side: with the wells on VDD33 the body effect raised it to
-* hundreds of MOhm at ss_cold, and the column current was still settling 50 us after power-up.
-xrf1 ICOL VSS GF1 ICOL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same section, 2.3 MOhm in all at tt and 7 MOhm at ss_cold
-xrf2 GF1 VSS GF GF1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 pF to the supply, so the output starts off at power-up
+* output gate, sampled while SEL is low and held while the row is read
+* The reference chain's noise current is mirrored eight times into the column, where the follower reads
+* it as signal. The switch opens as SEL rises, so the noise that the gate held at that instant stays the same
+* until SEL falls and cancels in CDS like the rest of the row's DC level; within the row only the output
+* devices' own noise reaches the column. Its well is tied to the reference side, which the held node
+* follows to within the frozen noise, so the held node's junction has no bias across it and does not
+* drain the held level at 105 C.
+* W/L 2; the reference diode's gm, not the switch, sets the pace, about half the way to ICOL in the
+* 0.5 us between rows at ss_cold and ff_hot
+xsample GF SEL ICOL ICOL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 pF to the supply holds the gate and keeps the output off at power-up
 xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * 4 uA output, eight fingers of the reference
