@@ -99,7 +99,7 @@ alterparam iinj=1
 reset
 ac dec 20 1 1g
 wrdata loop_amplify_current.dat v(outa) v(fb) i(vprobe)
-* auto-zero at rest, then with OUT_A 0.1 V below and 0.5 V above it, the ends of the signal swing
+* auto-zero at rest: phase margin
 alterparam autozero=1
 alterparam shift=0
 alterparam vinj=1
@@ -115,33 +115,42 @@ reset
 ac dec 20 1 1g
 wrdata loop_autozero_rest_current.dat v(outa) v(fb) i(vprobe)
 
-alterparam shift=0.1
-alterparam vinj=1
-alterparam iinj=0
-reset
-op
-echo outa_autozero_low_v = $&v(outa)
-ac dec 20 1 1g
-wrdata loop_autozero_low_voltage.dat v(outa) v(fb) i(vprobe)
-alterparam vinj=0
-alterparam iinj=1
-reset
-ac dec 20 1 1g
-wrdata loop_autozero_low_current.dat v(outa) v(fb) i(vprobe)
-
-alterparam shift=-0.5
-alterparam vinj=1
-alterparam iinj=0
-reset
-op
-echo outa_autozero_high_v = $&v(outa)
-ac dec 20 1 1g
-wrdata loop_autozero_high_voltage.dat v(outa) v(fb) i(vprobe)
-alterparam vinj=0
-alterparam iinj=1
-reset
-ac dec 20 1 1g
-wrdata loop_autozero_high_current.dat v(outa) v(fb) i(vprobe)
+* A0 with OUT_A moved above rest over the signal swing, and below rest to find where it gives out
+* Only the low-frequency loop gain is needed here, so each level gets a short sweep.
+foreach millivolts 100 200 300 400 500 550
+  let offset = -$millivolts/1000
+  set offset = "$&offset"
+  alterparam shift = $offset
+  alterparam vinj=1
+  alterparam iinj=0
+  reset
+  op
+  echo outa_autozero_above{$millivolts}_v = $&v(outa)
+  ac dec 2 1 10
+  wrdata loop_autozero_above{$millivolts}_voltage.dat v(outa) v(fb) i(vprobe)
+  alterparam vinj=0
+  alterparam iinj=1
+  reset
+  ac dec 2 1 10
+  wrdata loop_autozero_above{$millivolts}_current.dat v(outa) v(fb) i(vprobe)
+end
+foreach millivolts 25 50 75 100 125 150 175 200 225 250 275 300
+  let offset = $millivolts/1000
+  set offset = "$&offset"
+  alterparam shift = $offset
+  alterparam vinj=1
+  alterparam iinj=0
+  reset
+  op
+  echo outa_autozero_below{$millivolts}_v = $&v(outa)
+  ac dec 2 1 10
+  wrdata loop_autozero_below{$millivolts}_voltage.dat v(outa) v(fb) i(vprobe)
+  alterparam vinj=0
+  alterparam iinj=1
+  reset
+  ac dec 2 1 10
+  wrdata loop_autozero_below{$millivolts}_current.dat v(outa) v(fb) i(vprobe)
+end
 .endc
 
 .end

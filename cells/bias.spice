@@ -12,13 +12,13 @@ xmpr VREF VBP VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.
 xmpk VCLAMP VBP VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, lower source impedance
 
 * sink diode and the cascode gate levels
-xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ unit of the folding sinks
-xmgn VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, FOLDR near 0.2 V so the cascode keeps Vds at ss_hot
-xmbp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 0.5 uA
-xmgp VBPC VBPC VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, one Vdsat below the cascode Vsg
+xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the folding sinks at 1 uA
+xmgn VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, fold nodes 0.2 to 0.3 V, rising with the sinks' Vdsat when hot
+xmbp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.55 uA, a sink finger made twice as long
+xmgp VBPC VBPC VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=2.98 ps=2.98 $ load top devices 80 to 130 mV over Vdsat, so A0 holds to rest plus 0.55 V at 1.62 V
 
 * references
-xmvr VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ moderate inversion, VREF 0.52 to 0.6 V over corners, so OUT_A stays off the low rail
+xmvr VREF VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion, VREF 0.52 (ff_hot) to 0.63 V (ss_cold), OUT_A rests there
 xmvk VCLAMP VCLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same density at 1 uA
 
 * column-source reference sink, thick-oxide device takes the 3.3 V side

@@ -1,15 +1,18 @@
 """Loop gain by Tian's method, phase margin and DC loop gain from the stability bench."""
 
+import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hespix.ngspice import MeasurementError, read_wrdata
+from hespix.ngspice import MeasurementError, read_log, read_wrdata
 
-# loop runs of the deck: amplify, and auto-zero with OUT_A at rest and at the two ends of its swing
+# loop runs of the deck: amplify, and auto-zero with OUT_A at rest and moved above and below it (mV)
 MARGIN_RUNS = {"amplify": "amplify", "autozero": "autozero_rest"}
-GAIN_RUNS = ("autozero_rest", "autozero_low", "autozero_high")
+ABOVE_REST_MV = (100, 200, 300, 400, 500, 550)
+BELOW_REST_MV = tuple(range(25, 301, 25))
+SWING_RUNS = ("autozero_rest",) + tuple(f"autozero_above{millivolts}" for millivolts in ABOVE_REST_MV)
 
 # The deck breaks the loop with "vprobe fb outa ac 1" (plus a DC shift in the swing runs) in the voltage run and injects
 # "iprobe 0 fb ac 1" into the feedback side in the current run.
@@ -77,32 +80,72 @@ def read_loop(folder, run):
     return frequency, gain
 
 
-def figures(folder):
+def dc_gain_db(folder, run):
+    """Loop gain at the lowest frequency of a run, in dB. With the auto-zero switch closed the feedback is unity,
+    so this is the amplifier's own gain at that output level."""
+    frequency, gain = read_loop(folder, run)
+    return 20 * np.log10(abs(gain[0]))
+
+
+def lowest_level(levels, gains, least):
+    """Lowest output level reached from rest through levels that all hold at least the least gain.
+
+    levels and gains run from rest downwards in steps; the first level that falls short ends the search.
+    Returns None where even the first falls short.
+    """
+    if len(levels) != len(gains) or not levels:
+        raise MeasurementError("each output level needs one gain")
+    if np.any(np.diff(levels) >= 0):
+        raise MeasurementError("the output levels below rest do not fall")
+    lowest = None
+    for level, gain in zip(levels, gains):
+        if gain < least:
+            break
+        lowest = level
+    return lowest
+
+
+def figures(folder, least_gain_db):
     results = {}
     for config, run in MARGIN_RUNS.items():
         frequency, gain = read_loop(folder, run)
         results[f"pm_{config}_deg"] = phase_margin(frequency, gain)
 
-    # Unity feedback through the closed switch, so the low-frequency loop gain is the amplifier's own.
-    # The worst over the swing is the figure.
-    gains = []
-    for run in GAIN_RUNS:
-        frequency, gain = read_loop(folder, run)
-        gains.append(20 * np.log10(abs(gain[0])))
-    results["a0_db"] = min(gains)
+    # the worst over the signal swing is the figure
+    results["a0_db"] = min(dc_gain_db(folder, run) for run in SWING_RUNS)
+
+    # below rest, where the folding cascode runs out of headroom
+    names = ["outa_autozero_rest_v"] + [f"outa_autozero_below{millivolts}_v" for millivolts in BELOW_REST_MV]
+    printed = read_log(Path(folder) / "run.log", names)
+    levels = [printed[name] for name in names]
+    gains = [dc_gain_db(folder, "autozero_rest")]
+    for millivolts in BELOW_REST_MV:
+        gains.append(dc_gain_db(folder, f"autozero_below{millivolts}"))
+        results[f"a0_below{millivolts}_db"] = gains[-1]
+    lowest = lowest_level(levels, gains, least_gain_db)
+    if lowest is not None:
+        results["outa_a0_floor_v"] = lowest
     return results
 
 
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m hespix.loop", description=__doc__.splitlines()[0])
+    parser.add_argument("run_folder")
+    parser.add_argument("--least-gain-db", type=float, default=64.0,
+                        help="A0 that the lowest output level must still hold")
+    return parser.parse_args(argv)
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        sys.exit("usage: python3 -m hespix.loop RUN_FOLDER")
+    options = parse(sys.argv[1:] if argv is None else argv)
     try:
-        results = figures(argv[0])
+        results = figures(options.run_folder, options.least_gain_db)
     except (MeasurementError, OSError) as error:
         sys.exit(f"loop: {error}")
     for name, value in results.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.4g}" if name.endswith("_v") else f"{name} = {value:.3f}")
+    if "outa_a0_floor_v" not in results:
+        print(f"outa_a0_floor_v is not printed: A0 at rest is under {options.least_gain_db:g} dB")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from hespix.loop import figures, phase_margin, tian
+from hespix.loop import ABOVE_REST_MV, BELOW_REST_MV, figures, lowest_level, phase_margin, tian
 from hespix.ngspice import MeasurementError
 
 FREQUENCY = np.logspace(0, 9, 181)
@@ -41,17 +41,31 @@ def write_wrdata(path, frequency, columns):
     path.write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_bench(folder, amplify, autozero, low=None, high=None):
-    """Loop files of the deck; the auto-zero loop at the ends of the swing defaults to the one at rest."""
-    runs = {"amplify": amplify, "autozero_rest": autozero,
-            "autozero_low": autozero if low is None else low,
-            "autozero_high": autozero if high is None else high}
+REST = 0.55
+
+
+def write_bench(folder, amplify, autozero, above=None, below=None):
+    """Loop files and log of the deck; a level missing from above or below (by mV) gets the loop at rest."""
+    above, below = above or {}, below or {}
+    runs = {"amplify": amplify, "autozero_rest": autozero}
+    runs.update({f"autozero_above{mv}": above.get(mv, autozero) for mv in ABOVE_REST_MV})
+    runs.update({f"autozero_below{mv}": below.get(mv, autozero) for mv in BELOW_REST_MV})
     for run, loop in runs.items():
         driver, feedback, probe = probe_runs(loop, 2e-6 + 1j * FREQUENCY * 1e-12, 1e-6 + 1j * FREQUENCY * 3e-12)
         write_wrdata(folder / f"loop_{run}_voltage.dat", FREQUENCY,
                      {"v(outa)": driver, "v(fb)": feedback, "i(vprobe)": np.zeros_like(driver)})
         write_wrdata(folder / f"loop_{run}_current.dat", FREQUENCY,
                      {"v(outa)": np.ones_like(driver), "v(fb)": np.ones_like(driver), "i(vprobe)": probe})
+    lines = [f"outa_autozero_rest_v = {REST}"]
+    lines += [f"outa_autozero_above{mv}_v = {REST + mv / 1000:.4f}" for mv in ABOVE_REST_MV]
+    lines += [f"outa_autozero_below{mv}_v = {REST - mv / 1000:.4f}" for mv in BELOW_REST_MV]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def falling_gain(a0_at_rest, db_per_step):
+    """Loops below rest whose gain falls by db_per_step at each 25 mV step."""
+    return {mv: two_pole(FREQUENCY, a0_at_rest * 10**(-db_per_step * (k + 1) / 20), 300, 1e6)
+            for k, mv in enumerate(BELOW_REST_MV)}
 
 
 # Tian's formula
@@ -102,7 +116,7 @@ def test_least_margin_over_several_crossings(first, last):
 # post script
 def test_figures_from_files(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
-    results = figures(tmp_path)
+    results = figures(tmp_path, 64)
     assert results["pm_amplify_deg"] == pytest.approx(two_pole_margin(120, 5e3, 20e6), abs=0.5)
     assert results["pm_autozero_deg"] == pytest.approx(two_pole_margin(2000, 300, 1e6), abs=0.5)
     assert results["a0_db"] == pytest.approx(20 * math.log10(abs(two_pole(1.0, 2000, 300, 1e6))), abs=1e-6)
@@ -111,10 +125,68 @@ def test_figures_from_files(tmp_path):
 @pytest.mark.parametrize("low_gain, high_gain", [(500, 1500), (1500, 500)])
 def test_dc_gain_is_the_worst_over_the_swing(tmp_path, low_gain, high_gain):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
-                low=two_pole(FREQUENCY, low_gain, 1200, 1e6), high=two_pole(FREQUENCY, high_gain, 400, 1e6))
-    results = figures(tmp_path)
+                above={200: two_pole(FREQUENCY, low_gain, 1200, 1e6), 550: two_pole(FREQUENCY, high_gain, 400, 1e6)})
+    results = figures(tmp_path, 64)
     assert results["a0_db"] == pytest.approx(20 * math.log10(500), abs=0.01)
     assert results["pm_autozero_deg"] == pytest.approx(two_pole_margin(2000, 300, 1e6), abs=0.5)
+
+
+def test_levels_below_rest_stay_out_of_a0(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
+                below={300: two_pole(FREQUENCY, 10, 300, 1e6)})
+    results = figures(tmp_path, 64)
+    assert results["a0_db"] == pytest.approx(20 * math.log10(2000), abs=0.01)
+    assert results["a0_below300_db"] == pytest.approx(20, abs=0.01)
+
+
+# lowest output level that holds the least gain
+def test_floor_of_a_falling_gain(tmp_path):
+    # 2000 at rest is 66.0 dB; 2 dB less each 25 mV step keeps 64 dB only at the first step below rest
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
+                below=falling_gain(2000, 2.0))
+    results = figures(tmp_path, 64)
+    assert results["outa_a0_floor_v"] == pytest.approx(REST - 0.025, abs=1e-6)
+    assert results["a0_below25_db"] == pytest.approx(20 * math.log10(2000) - 2, abs=0.01)
+    assert figures(tmp_path, 60)["outa_a0_floor_v"] == pytest.approx(REST - 0.075, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 70.0), (70.0, 60.0)])
+def test_floor_stops_at_the_first_shortfall(first, second):
+    levels = [0.55, 0.525, 0.5, 0.475]
+    gains = [70.0, first, second, 70.0]
+    assert lowest_level(levels, gains, 64) == (0.55 if first < 64 else 0.525)
+
+
+def test_floor_absent_when_rest_falls_short(tmp_path, capsys):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 1000, 300, 1e6))
+    assert "outa_a0_floor_v" not in figures(tmp_path, 64)
+    result = run_post(tmp_path)
+    assert result.returncode == 0
+    assert "outa_a0_floor_v is not printed" in result.stdout
+
+
+@pytest.mark.parametrize("levels", [[0.55, 0.6, 0.5], [0.55, 0.55, 0.5], [0.5, 0.525, 0.55]])
+def test_levels_that_do_not_fall_fail(levels):
+    with pytest.raises(MeasurementError, match="do not fall"):
+        lowest_level(levels, [70.0] * len(levels), 64)
+
+
+def test_garbled_level_fails(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("outa_autozero_below100_v = ", "outa_autozero_below100_v = x"))
+    with pytest.raises(MeasurementError, match="below100"):
+        figures(tmp_path, 64)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_swapped_levels_fail(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+    log = tmp_path / "run.log"
+    text = log.read_text()
+    log.write_text(text.replace("below50_v", "belowX_v").replace("below75_v", "below50_v").replace("belowX_v", "below75_v"))
+    with pytest.raises(MeasurementError, match="do not fall"):
+        figures(tmp_path, 64)
 
 
 def run_post(folder):
@@ -126,15 +198,17 @@ def test_post_prints_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"pm_amplify_deg", "pm_autozero_deg", "a0_db"}
+    below = {f"a0_below{mv}_db" for mv in BELOW_REST_MV}
+    assert set(printed) == {"pm_amplify_deg", "pm_autozero_deg", "a0_db", "outa_a0_floor_v"} | below
     assert float(printed["a0_db"]) == pytest.approx(66.02, abs=0.01)
+    assert float(printed["outa_a0_floor_v"]) == pytest.approx(REST - 0.3, abs=1e-4)
 
 
 def test_missing_file_fails(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
-    (tmp_path / "loop_autozero_high_current.dat").unlink()
+    (tmp_path / "loop_autozero_above550_current.dat").unlink()
     with pytest.raises((MeasurementError, OSError)):
-        figures(tmp_path)
+        figures(tmp_path, 64)
     assert run_post(tmp_path).returncode != 0
 
 
@@ -145,7 +219,7 @@ def test_garbled_file_fails(tmp_path):
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        figures(tmp_path)
+        figures(tmp_path, 64)
     assert run_post(tmp_path).returncode != 0
 
 
@@ -154,4 +228,4 @@ def test_missing_column_fails(tmp_path):
     path = tmp_path / "loop_autozero_rest_voltage.dat"
     path.write_text(path.read_text().replace("v(fb)", "v(xx)"))
     with pytest.raises(MeasurementError, match="v\\(fb\\)"):
-        figures(tmp_path)
+        figures(tmp_path, 64)
