@@ -84,27 +84,14 @@ while count < 6
   let count = count + 1
 end
 
-* AZ hold level by bisection
-set low = 0
-set high = 1.5
-let count = 0
-while count < 16
-  let level = ($low + $high)/2
-  set level = "$&level"
-  alter vazs dc = $level
-  op
-  let resistance = 1/@m.xch.xamp.xmaz.msky130_fd_pr__nfet_01v8[gds]
-  let astray = max(abs(v(xch.xamp.inn) - v(xch.vref)), abs(v(xch.xamp.inp) - v(xch.vref)))
-  if resistance > 1e11 | astray > 0.02
-    set low = $level
-  else
-    set high = $level
-  end
-  let count = count + 1
-end
+.endc
+
+* AZ hold level
+.include az_hold.spice
+
+.control
 alter vazs dc = $high
 op
-echo az_hold_v = $high
 echo outa_op_v = $&v(out_a)
 echo sn_op_v = $&v(sn)
 echo col_op_v = $&v(col)

@@ -57,25 +57,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* AZ hold level by bisection
-set low = 0
-set high = 1.5
-let count = 0
-while count < 16
-  let level = ($low + $high)/2
-  set level = "$&level"
-  alter vazs dc = $level
-  op
-  let resistance = 1/@m.xch.xamp.xmaz.msky130_fd_pr__nfet_01v8[gds]
-  let astray = max(abs(v(xch.xamp.inn) - v(xch.vref)), abs(v(xch.xamp.inp) - v(xch.vref)))
-  if resistance > 1e11 | astray > 0.02
-    set low = $level
-  else
-    set high = $level
-  end
-  let count = count + 1
-end
-echo az_hold_v = $high
+.endc
+
+* AZ hold level
+.include az_hold.spice
+
+.control
 alterparam azhold = $high
 
 * amplify
