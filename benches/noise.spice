@@ -44,7 +44,7 @@ iq 0 SN dc 0 ac 1
 
 * sense node held at its level after reset
 * With only the off RST and TX gates on it, the sense node settles wherever their leakage puts it (0.04 V
-* at tt), not at the 0.17 V that the readout's sense node holds after RST falls. A noiseless resistor
+* at tt), not at the 0.13 to 0.17 V that the readout's sense node holds after RST falls. A noiseless resistor
 * holds it at the level found by the transient below. At 100 GOhm its pole lies near 450 Hz, where the
 * CDS weight is below 1e-4; it is held open (1e18) during that transient.
 vsnhold SNHOLD 0 {snhold}
@@ -52,10 +52,11 @@ rsnhold SN SNHOLD {rhold} noisy=0
 
 * The amplifier's inputs float in this configuration, held only by the charge that AZ left, which a
 * DC solution can't see. AZ is therefore held just below threshold, at the lowest level that keeps both
-* inputs within 20 mV of VREF and the switch at 100 GOhm or less, as in the stability bench. The
-* subthreshold switches then add their own noise, so the estimate errs high. The sense node takes
-* its level from the off RST and TX gates, and gmin is lowered so that it does not pull the floating
-* nodes.
+* inputs within 20 mV of VREF and the switch at 100 GOhm or less, found by the bisection that the
+* stability bench shares. The subthreshold switches then add their own noise, so the estimate errs high.
+* The column source's held gate floats too; the junction of its open switch, whose well sits on ICOL,
+* gives it ICOL's level, as sampling does in the row. gmin is lowered so that it does not pull the
+* floating nodes.
 .options gmin=1e-15
 
 .control

@@ -139,3 +139,73 @@ pause, but with the switched column source it moved the first-row error the othe
 and +42 e-), so it was kept only once the column source no longer switched, where it brought tt and ff_cold within
 3 e-. The model itself is unchanged; a better one needs an exchange law that is the same on both TX edges and
 carries no current at the pinned level before any gating.
+
+Sense node held by leakage in the noise bench
+---------------------------------------------
+Holding the noise bench's sense node at its reset level through a noiseless 1 TOhm resistor was not enough at
+the hot corners: at ff_hot the node sat at 0.028 V instead of 0.143 V, because the off RST and TX gates and the
+node's junction draw 0.1 to 0.4 pA there, and the draw grows with the level. The resistor is now 100 GOhm (its
+pole near 450 Hz, where the CDS weight is below 1e-4), and its source is raised by the drop across it in six
+passes of the operating point. The bench prints the level from its RST-fall transient (sn_reset_v) beside the
+level held (sn_op_v), and the post script fails if they differ by more than 2 mV. The estimate hardly moved
+(2.812 to 2.816 e- at tt).
+
+Column-current noise through the gate filter
+--------------------------------------------
+The column source's gate filter had its corner at 20 to 100 kHz, inside the CDS band, whose weight peaks at
+167 kHz for T = 3 us. The reference sink, its mirror and the filter's own MOS resistors still gave 1.56 e- of the
+2.81 e- at tt (noise bench, per device), and a filter slow enough to matter would not settle in the readout
+bench's 14 us after power-up. The output gate is now sampled from ICOL while SEL is low and held through the row,
+so the reference chain's noise is constant within a row and cancels in CDS, and the column current's noise is
+that of the two output devices alone (0.47 e- at tt). The held gate moves 26 to 52 uV between SHR and SHS in a
+500 e- row, through the output cascode's gate-drain capacitance, about 0.1% of the column gain. The filter's slow
+recovery had also been the cause of the first-row errors at ss_cold and ss_hot: with the held gate the first row
+after the pause reads 0.05 and -1.07 e- there instead of 27 and 28 e-, and the gain error at those corners fell
+from 4.3 and 4.6% to 1.0 and 1.6% (readout bench, signoff sim).
+
+Narrow folding sinks in triode
+------------------------------
+The first quieter folding sinks, one lvt finger of 1 um for each microampere instead of thirty wide standard
+fingers, cut the sinks' noise from 0.69 to 0.41 e- each at tt. With the fold nodes still at 0.15 to 0.19 V
+they ran in triode (Vdsat 0.17 to 0.20 V), and A0 fell to 63.2 dB at ff_hot. The cascode gate diode is now 9 um
+long, which lifts the fold nodes to 0.20 to 0.30 V, about 70 mV above the sinks' Vdsat at every corner. In
+saturation, at 8 uA, the sinks give 0.52 e- each at tt.
+
+Rest level too close to the A0 floor
+------------------------------------
+With the fold nodes raised, A0 held 64 dB only down to 0.47 V at ss_hot, while OUT_A rests at 0.485 V at
+ff_hot. A single low limit for OUT_A in the readout cannot sit between those two with any margin. The VREF diode
+is now 1 um wide instead of 1.5 um, which raises VREF, and so the rest level, by 27 to 43 mV over the corners
+(0.52 V at ff_hot, 0.63 V at ss_cold). The tail keeps 40 mV over its Vdsat at ss_cold, and A0 still holds
+70 dB at the top of the swing there.
+
+Settling set by the column
+--------------------------
+With the 0.7 pF load the loop's time constant at the hot corners (0.26 to 0.33 us) was close to the column's own
+(0.46 to 0.56 us, the follower's gm against about 6 pF). When TRACK closes, Cin takes its charge from the column,
+which moves by a further 4 to 5 mV in a 500 e- row and settles at its own pace; a loop that follows an
+exponential of time constant tau_c leaves a tail larger by tau_c/(tau_c - tau_loop), about two here. Most of
+settle_mv therefore came from the column, doubled by the loop. Eleven output fingers (about 6 uA) gave 1.68 mV at
+ff_hot but raised the noise at tt by 0.06 e- and the power by 5 uW. The loop is now faster instead: a 12 uA tail and a
+0.5 pF load put it near 0.2 us, and settle_mv is 1.22 to 1.32 mV at the hot corners, for 0.07 e- more noise
+at tt than with the 0.7 pF load.
+
+Input pair well on its tail
+---------------------------
+Tying the input pair's n-well to TAIL lowers the pair's threshold and gives the tail about 30 mV more headroom at
+ss_cold, but it moves the pair from weak towards moderate inversion. The loop's unity-gain frequency at ff_hot
+fell from 565 to 501 kHz and settle_mv rose to 2.5 mV there. The well stays on VDD18.
+
+Wider input hold switch
+-----------------------
+At ss_cold the TRACK switch, a thick-oxide device whose source sits at 1.5 V, gave 0.40 e- of noise. A 3 um
+switch halved that (0.22 e-), but the follower's share rose by as much, because the switch's resistance with Cin
+also limits the column's noise bandwidth; the total went from 2.775 to 2.794 e-. The switch stays 1 um wide.
+
+Control scripts in the benches
+------------------------------
+A counter made with let after the RST-fall transient lived in the transient's plot, and the next operating point
+left it behind, so the noise deck's loop failed; the deck now turns to the const plot before its loops. A control
+script read with ngspice's source command replaced the loaded circuit, so the AZ hold-level bisection that the
+noise and stability benches share is an included file with its own .control block, which ngspice runs in order
+with the deck's other blocks.

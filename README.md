@@ -32,8 +32,8 @@ whose sense node is at 0 V.
 | block | supply | what it holds |
 |---|---|---|
 | pixel | 3.3 V | RST, TX and SEL nfet_g5v0d10v5; the pfet_01v8 follower, W 0.42 um, L 0.5 um, n-well on its source; a 1 x 1 um MiM on the sense node (about 3.3 fF in all) |
-| colsrc | 3.3 V | cascoded pfet_g5v0d10v5 mirror, 2 uA into COL at all times, its gates behind an RC filter; a park clamp, switched on by SEL low, that takes the current and holds COL at the dark-row level between rows and during a pause; SEL inverter |
-| colamp | 1.8 V | folded-cascode OTA with a pfet_01v8_lvt input pair; Cin of 16 separate 100 fF MiM units, Cf one unit, CL 0.7 pF; NMOS auto-zero switch; VREF sampled on the + input |
+| colsrc | 3.3 V | cascoded pfet_g5v0d10v5 mirror, 4 uA into COL at all times, its gate sampled from the reference while SEL is low and held through the row, so the reference chain's noise cancels in CDS; a clamp that replicates the pixel follower, on while SEL is low or TX is high, that takes the current and holds COL at the dark-row level; SEL inverter |
+| colamp | 1.8 V | input hold switch (TRACK), open while TX is high; folded-cascode OTA with a pfet_01v8_lvt input pair and nfet_01v8_lvt folding sinks; Cin of 16 separate 100 fF MiM units, Cf one unit, CL 0.5 pF; NMOS auto-zero switch; VREF sampled on the + input |
 | cds | 1.8 V | 2 pF clamp, 0.3 pF hold, lvt transmission gates and their phase inverters |
 | bias | 1.8 V | mirrors from IBIAS for the OTA, the 0.5 uA column-source reference sink on a low-noise branch of its own, VREF and VCLAMP |
 
@@ -77,8 +77,8 @@ findings and the run that covers each are in `doc/design_review.rst`, and the de
 | bench | what it prints |
 |---|---|
 | readout | four warm-up rows, a 20 us pause with SEL low, then rows of 0, 50, 250 and 500 e- in 8.5 us rows with a 3 us CDS interval, pins driven through 1 kOhm with 20 ns edges, OUT on 200 fF: cg_uv_per_e, gain_error_pct (OUT_A against COL), pair_max_v, power_uw, signal_500e_mv, first_row_error_e, and sn_min_v and the dark pedestal for reading |
-| noise | read_noise_e and each of its terms, an estimate |
-| stability | pm_amplify_deg, pm_autozero_deg and a0_db, from Tian's loop gain broken at the amplifier output |
+| noise | read_noise_e and each of its terms, an estimate, with the sense node held at the level it takes after RST falls (sn_reset_v, sn_op_v); the follower's flicker and thermal terms and the five largest contributors per device (contributor1_e to contributor5_e, each with its device) |
+| stability | pm_amplify_deg, pm_autozero_deg and a0_db (the least from rest to 0.55 V above it), from Tian's loop gain broken at the amplifier output; A0 in 25 mV steps below rest and outa_a0_floor_v, the lowest OUT_A reached from rest with A0 of at least 64 dB |
 
 What a deck cannot measure with a plain `.meas` is done in `hespix/` (Python, numpy): the readout figures, the
 CDS-weighted noise and the loop gain, each with pytest tests in `tests/`.
