@@ -15,7 +15,7 @@
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}
 * the amplifier's input is held from just after SHR until the clamp has let go during the TX fall
-.param trackoff=4.9u trackon=5.5u
+.param trackoff=4.9u trackon={5.25u + txfall + 50n}
 
 * supplies and bias ramp up together
 vdd18 VDD18 0 PWL(0 0 1u {vdd})
