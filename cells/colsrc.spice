@@ -40,10 +40,9 @@ xcf GF VDD33 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xout OUTM GF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=8
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 * eight fingers of the reference cascode
-* Its gate sits on the reference diode, not on the held gate, so COL's steps at SEL and TX do not kick
-* the held gate through this device's gate-drain capacitance. Behind the first RC filter such kicks made
-* the column current drift for several rows, 27 e- of false signal in the first row after a pause at ss.
-xoutc COL ICOL OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=8
+* Its gate shares the held node: on the reference diode it carried the bias chain's noise into the column
+* (2.8 e- from each of the sink devices at tt).
+xoutc COL GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=8
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * replica sense node
