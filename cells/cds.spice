@@ -3,11 +3,11 @@
 .subckt cds OUT_A OUT SHR SHS VCLAMP VDD18 VSS
 
 * clamp and hold capacitors
-* 2.5 pF clamp with a 0.2 pF hold: k = Cc/(Cc + hold + ADC) about 0.85, which keeps 10% margin on the
-* 500 e- readout where the sense node's MiM comes out high
-xcc X OUT_A sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; top plate on the floating clamp node
-* 0.2 pF hold: its kT/C with the 200 fF ADC is 0.15 e- at the column
-xch OUT VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; top plate on OUT
+* 3.5 pF clamp with a 0.1 pF hold: k = Cc/(Cc + hold + ADC) about 0.92. The drawn sense node is 0.7 fF
+* heavier than the schematic's, and the 500 e- readout needs that much k to keep its margin at ss.
+xcc X OUT_A sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7 ; top plate on the floating clamp node
+* 0.1 pF hold, one amplifier unit: its kT/C with the 200 fF ADC is 0.17 e- at the column
+xch OUT VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; top plate on OUT
 
 * clamp switch to VCLAMP
 * lvt pair conducts over 0.45 to 0.9 V at ss_cold with 1.62 V gates
