@@ -1,0 +1,26 @@
+"""Generates doc/pixel_layout.png from the pixel's GDS with KLayout's Python module.
+
+    $PYTHON_EXE doc/pixel_layout.py build/layout/pixel.gds doc/pixel_layout.png
+"""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("apply-text-trans", "false")
+view.set_config("text-color", "#000000")
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+
+# the cell's extent and a 0.2 um margin, at 160 pixels per um
+box = view.active_cellview().cell.dbbox().enlarged(0.2, 0.2)
+view.zoom_box(box)
+scale = 160
+view.save_image(png, int(box.width() * scale), int(box.height() * scale))
