@@ -14,7 +14,8 @@ xtx SN TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.0609 as=0.01 pd=0.71 ps=0
 
 * sense node capacitor, smallest MiM square that passes capm.1 (1 um)
-xcsn SN VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* The bottom plate on SN keeps the drawn sense node light.
+xcsn VSS SN sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * follower and select
 * Equation 5 of Noise Reduction Techniques and Scaling Effects towards Photon Counting CMOS
