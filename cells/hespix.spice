@@ -21,11 +21,11 @@ xbias IBIAS VREF VCLAMP ICOL VBP VBPC VBN VBNC VDD18 VSS bias
 * estimated wire and array loads: these are parasitics, not devices, so they stay plain capacitors
 * column line: the unselected pixels' junctions and overlaps plus about 5 mm of met1
 ccol COL VSS 2.5p
-* sense node routing inside the pixel
-csn SN VSS 0.15f
 * the unselected pixels' photodiode sides
 coffpd OFF_PD VSS 0.1f
 carraypd ARRAY_PD VSS 0.1f
+* sense-node wiring of the drawn pixel: 0.71 fF extracted, less the 0.10 fF to COL, which follows SN
+csn SN VSS 0.6f
 * amplifier output and CDS wiring across the column pitch
 couta OUT_A VSS 20f
 cout OUT VSS 15f
