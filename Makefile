@@ -4,8 +4,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := colamp
 
-.PHONY: all venv sim test pytest signoff pending clean
+.PHONY: all venv sim layout test pytest signoff pending clean
 
 all: venv test
 
@@ -22,11 +24,19 @@ sim: venv
 	signoff sim signoff/hespix.toml noise --corner tt --samples 0
 	signoff sim signoff/hespix.toml stability --corner tt --samples 0
 
+# Each block is drawn afresh in a folder of its own, since Magic reloads old .mag files of the same name.
+layout:
+	@for cell in $(LAYOUTS); do \
+		rm -rf build/layout/$$cell build/layout/$$cell.gds && mkdir -p build/layout/$$cell || exit 1; \
+		(cd build/layout/$$cell && $(MAGIC) ../../../layout/$$cell.tcl </dev/null >magic.log 2>&1); \
+		mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds || { tail -20 build/layout/$$cell/magic.log; exit 1; }; \
+	done
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # signoff on every configuration; SIGNOFF FAIL or ERROR exits non-zero
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
