@@ -322,3 +322,47 @@ left it behind, so the noise deck's loop failed; the deck now turns to the const
 script read with ngspice's source command replaced the loaded circuit, so the AZ hold-level bisection that the
 noise and stability benches share is an included file with its own .control block, which ngspice runs in order
 with the deck's other blocks.
+
+Pixel conversion gain read from a drifting column
+-------------------------------------------------
+The first pixel bench read 5.5 uV/e-: the column was still settling after RST fell, with a time constant near
+0.4 us, and the sense node followed it through the follower's gate capacitance. A straight-line drift correction
+over-corrected. The bench now runs twice, with and without the charge, and takes the difference at one instant.
+
+Drawn sense node heavier than the schematic's
+---------------------------------------------
+The first drawn pixel put 0.83 fF of wiring on the sense node, 0.70 fF more than the 0.15 fF estimate, which cost
+15 to 22% of conversion gain (34.1 uV/e- at ss_hot on the pixel bench against 40.2 on the schematic). Most of it
+was about 2 um of metal4 from the via stack to the MiM's top plate, forced by the 1.34 um spacing between a MiM
+and unrelated metal3. Turning the MiM over, with its bottom plate on SN and no jumper, did not help: the bottom
+plate's metal3 ring carries 0.23 fF of fringe to the substrate in Magic's extraction, and every um of sense-node
+wiring costs 80 to 130 aF, which neither an n-well nor a metal plate below moved. The drawn node stays 0.71 fF
+heavier. The channel's sense-node wiring estimate is now 0.6 fF (the extracted 0.71 fF less the part to COL, which
+follows SN), and the CDS clamp ratio was raised to keep the readout's margin.
+
+Generator n-well where the MiM must sit
+---------------------------------------
+The pfet generator draws the follower's n-well 0.5 um above the diffusion to cover its gate contact, where the
+sense-node MiM has to sit, and a MiM may not straddle an n-well. The follower is drawn by hand, with its well
+lowered beside the capacitor, and the n-well tap is butted at the source's outer edge.
+
+Mixed thick-oxide marker in the pixel
+-------------------------------------
+Magic warned that parent and child disagreed on the HVI layer when writing the GDS, because a 5 V p-tap was
+painted in the top cell beside the generated select device. A 1.8 V p-tap replaced it.
+
+Via4 on a MiM top plate
+-----------------------
+In the column amplifier's capacitor array Magic refused a via4 over the top-plate contact inside the generated
+unit. Each input unit now has a metal4 tab into the gap between rows that carries the via4, and the CIN buses run
+in those gaps.
+
+Tap-ring metal at the corners
+-----------------------------
+Asking the MOS generator for metal on all four sides of its tap ring gave mcon and met1 errors at the corners.
+Only the top and bottom sides carry metal, and every strap lands on a straight side.
+
+Input pair's n-well left floating
+---------------------------------
+The VDD18 metal2 rail stopped short of the via onto the input pair's well ring, so LVS found a separate well net
+carrying the pair's bodies. A metal2 segment now joins them.
