@@ -366,3 +366,20 @@ Input pair's n-well left floating
 ---------------------------------
 The VDD18 metal2 rail stopped short of the via onto the input pair's well ring, so LVS found a separate well net
 carrying the pair's bodies. A metal2 segment now joins them.
+
+Contact cuts where tap rings overlap
+------------------------------------
+The first column-source layout had 114 licon.2 errors: where two generated devices shared a tap-ring edge, both
+drew a row of contacts there at different offsets. Only one device of each overlapping pair keeps contacts on the
+shared edge now.
+
+Held gate coupled to the column
+-------------------------------
+A COL bar along the cascodes' bottom track lay over the held gates and put 3.2 fF between GF and COL. Each COL
+finger now has its own drop to the column bus, and the coupling is 2.0 fF.
+
+Eight fingers against one eight-finger device
+---------------------------------------------
+The drawn column source gives up to 0.9% more or less current than its schematic. In the kit's models one
+eight-finger cascode device (W 8, L 8) carries 4.6% more current than eight separate 1 um fingers at ff_cold and
+5.2% less at ss_cold, and the drawn fingers are separate; the L 2 mirror devices agree within 0.1%.
