@@ -17,7 +17,7 @@ def names():
     """Every value the deck must print."""
     rows = [f"{probe}_{row}" for row in ROWS for probe in PROBES]
     pairs = [f"{pair}_{end}" for pair in PAIRS for end in ("min", "max")]
-    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "store_held_ke", "store_empty_ke"]
+    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "store_held_ke", "store_empty_ke", "sn_min_v"]
 
 
 def figures(values):
@@ -58,6 +58,7 @@ def figures(values):
         "dark_pedestal_mv": (values["out_hold_warm"] - values["vclamp_v"]) * 1e3,
         "outa_min_v": min(values[f"outa_min_{row}"] for row in ROWS),
         "settle_mv": max(values[f"outa_late_max_{row}"] - values[f"outa_late_min_{row}"] for row in ROWS) * 1e3,
+        "sn_min_v": values["sn_min_v"],
     }
     if not undefined:
         result["gain_error_pct"] = max(abs(gains[n] / COLUMN_GAIN - 1) for n in PACKETS) * 100

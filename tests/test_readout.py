@@ -43,7 +43,7 @@ def bench_values(gains=GAINS, pairs=None):
     values.update(pairs or {})
 
     # 499.5 e- of the 500 e- packet still in the photodiode at its transfer
-    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5025, store_empty_ke=0.003)
+    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5025, store_empty_ke=0.003, sn_min_v=0.12)
     return values
 
 
@@ -72,6 +72,7 @@ def test_figures():
     assert result["retention_loss_e"] == pytest.approx(0.5, abs=1e-9)
     assert result["outa_min_v"] == pytest.approx(0.44, rel=1e-9)
     assert result["settle_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert result["sn_min_v"] == pytest.approx(0.12, rel=1e-9)
 
 
 def test_first_row_and_lag():
