@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit existed, and a second review added one case later. Each
-finding below has the case that failed, its severity, the fix or the reason for none, and the run that now covers
-it with the figure that run gave. Every figure is from the schematics, in the sign-off run of 2026-12-19
-(``signoff run signoff/hespix.toml``), at the corner named, unless the row says otherwise. "Worst" means the
-worst of the four corners tt, ss_cold, ss_hot and ff_cold.
+The plan was reviewed by reading before any circuit existed, the first whole channel was reviewed on its own runs
+(cases 12 to 20), and the repair plan was reviewed by reading (cases 21 to 25). Each finding below has the case
+that failed, its severity, the fix or the reason for none, and the run that now covers it with the figure that
+run gave. Every figure is from the schematics (the drawn sense-node wiring enters as an estimate), in the sign-off
+run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, unless the row says otherwise.
+"Worst" means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -17,82 +18,179 @@ worst of the four corners tt, ss_cold, ss_hot and ff_cold.
      - Fix
      - Covered by, with its figure
    * - 1
-     - The 0.42 um pfet_01v8 follower needs about 1.2 V of gate-source voltage at 2 uA (1.35 V at ss_cold). With
-       the sense node reset to 0.65 V, COL reaches 1.9 to 2.05 V, beyond 1.8 V across the selected follower and
-       across an unselected one whose gate has fallen to 0 V.
+     - The 0.42 um pfet_01v8 follower needs about 1.2 V of gate-source voltage at 2 uA (1.35 V at ss_cold).
+       With the sense node reset to 0.65 V, COL reaches 1.9 to 2.05 V, beyond 1.8 V across the selected
+       follower and across an unselected one whose gate has fallen to 0 V.
      - breaks follower_pairs at every corner
-     - VRST 0.23 V at every corner, chosen from simulation; the follower is 0.5 um long, which lowers its
-       gate-source voltage by about 0.14 V against 1 um.
-     - readout.pair_max_v: worst 1.58 V (ss_cold), 1.48 to 1.52 V over ten mismatch samples at tt. Met.
+     - VRST 0.33 V at every corner, chosen from simulation against the pair limit at ss_cold and the lag row;
+       the follower is 0.5 um long; unselected rows hold RST high, so no idle gate falls to 0 V.
+     - readout.pair_max_v: worst 1.677 V (ss_cold), 1.554 to 1.580 V over ten mismatch samples at tt. Met.
    * - 2
-     - TX's overlap and channel charge lift the sense node by 0.2 to 0.5 V while TX is high, so a long pulse lets
-       the column slew past 1.8 V; RST falling pushes a small sense node below 0 V.
+     - TX's overlap and channel charge lift the sense node by 0.2 to 0.5 V while TX is high, so a long pulse
+       lets the column slew past 1.8 V; RST falling pushes a small sense node below 0 V.
      - breaks follower_pairs; sense-node junction leaks at 105 C
-     - explicit MiM sense-node capacitor; TX high for 0.25 us; RST falls over 0.2 us.
-     - readout.pair_max_v as above; readout.sn_min_v: lowest 0.127 V (ff_cold) after a 500 e- packet. Met.
+     - explicit MiM sense-node capacitor; the column clamp holds COL at the dark level while TX is high; RST
+       falls over 0.2 us.
+     - readout.pair_max_v as above; readout.sn_min_v: lowest 0.208 V (ff_cold). Met.
    * - 3
      - Without an explicit capacitor the sense node is about 1 fF and 500 e- drive OUT_A past its limit.
      - breaks column_gain at 500 e-
-     - 1 x 1 um MiM, the smallest legal one; the node is about 3.3 fF, 0.3 fF over the budget.
-     - readout.cg_uv_per_e: 38.1 (ss_cold) to 59.7 uV/e- (ff_cold); gain error worst 2.5% (ss_hot). Met.
+     - 1 x 1 um MiM, the smallest legal one. With the drawn pixel's wiring (0.6 fF to ground in the channel's
+       estimate) the node is about 3.7 fF at tt.
+     - readout.cg_uv_per_e: 34.5 (ss_hot) to 51.8 uV/e- (ff_cold); gain error worst 1.10% (ss_hot). Met.
    * - 4
-     - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and A0
-       falls to about 52 dB.
+     - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and
+       A0 falls to about 52 dB.
      - breaks column_gain at ss_cold
-     - pfet_01v8_lvt input pair; VREF from an lvt diode near moderate inversion, 0.52 to 0.60 V over the corners.
-     - stability.a0_db: worst 67.0 dB (ss_hot, over the output swing); readout.gain_error_pct 1.02% at ss_cold.
-       Met.
+     - pfet_01v8_lvt input pair, L 1.5 um; VREF from an lvt diode; lvt folding sinks with about 70 mV over
+       Vdsat.
+     - stability.a0_db: worst 70.1 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.82% at
+       ss_cold. Met.
    * - 5
      - The gain-error budget did not close: 17/A0 at 57 dB is 2.4% alone, with settling after TX on top.
      - degrades column_gain margin
-     - A0 above 64 dB over the output range at every corner, wider cascodes and load, settling checked after TX.
-     - readout.gain_error_pct: worst 2.5% (ss_hot), 0.92 to 1.48% over ten mismatch samples. Met.
+     - A0 above 64 dB over the output range at every corner; settling after TX held by its own row (case 12).
+     - readout.gain_error_pct: worst 1.10% (ss_hot), 0.48 to 0.74% over ten mismatch samples. Met.
    * - 6
-     - The column's time constant leaves COL tens of millivolts off when AZ falls, so the first row clips and the
-       dark offset depends on the previous frame.
+     - The column's time constant leaves COL tens of millivolts off when AZ falls, so the first row clips and
+       the dark offset depends on the previous frame.
      - breaks readout on the first row
-     - RST at 0.3 to 0.8 us, AZ at 3.4 us. With a 1 um follower the column settled with about 0.7 us (see
-       Design failures), so the follower is 0.5 um long; four warm-up rows in the bench.
-     - readout's warm-up and dark rows; readout.signal_500e_mv worst 240 mV (ss_cold). Met; the first row after
-       a pause is case 11.
+     - RST high from SEL rising to 0.8 us, AZ at 3.4 us; the column clamp parks COL where the pixel puts it
+       during reset; 4 uA column current.
+     - readout's warm-up and dark rows; readout.signal_500e_mv worst 251 mV (ss_hot). Met.
    * - 7
      - With 0.3 us between AZ and SHR, most of the frozen auto-zero noise arrives after the clamp and is not
        cancelled; .noise in the amplify configuration cannot see it.
      - degrades read noise
-     - 2 pF clamp capacitor, SHR 1.4 us after AZ; the unsettled part is added to the noise estimate.
-     - noise.az_residue_e: 0.09 e- at tt, 0.20 e- at ss_hot. Met.
+     - SHR 1.4 us after AZ; the unsettled part is added to the noise estimate.
+     - noise.az_residue_e: 0.03 e- at tt, 0.10 e- at ss_hot. Met.
    * - 8
      - A transmission gate of standard devices does not conduct between about 0.7 and 1.1 V at ss_cold, so the
        hold node charges with a 4 us time constant.
      - breaks readout at ss_cold
      - transmission gates of lvt devices, 1 um wide, sized at ss_cold.
-     - readout.signal_500e_mv: 240 mV at ss_cold. Met.
+     - readout.signal_500e_mv: 252 mV at ss_cold. Met.
    * - 9
-     - The clamp divides the signal by k, about 0.78, so a gain read at OUT is 14% low and the 228 mV row needs
-       36.5 uV/e-.
+     - The clamp divides the signal by k, about 0.78, so a gain read at OUT is 14% low and the 228 mV row
+       needs 36.5 uV/e-.
      - degrades margin, misleads the gain row
-     - gain_error_pct is read at OUT_A against COL; the readout figures include k.
-     - readout bench definitions; readout.cg_uv_per_e at least 38.1 uV/e-. Met.
+     - gain_error_pct is read at OUT_A against COL; the clamp is now 3.5 pF and the hold 0.1 pF, so k is about
+       0.92.
+     - readout.signal_500e_mv: worst 251 mV (ss_hot) at 34.5 uV/e-. Met.
    * - 10
      - The follower noise terms of the plan were about half the real ones.
      - degrades read noise
-     - noise budget restated; the noise bench prints each term.
-     - noise.read_noise_e, an estimate: 2.48 e- at tt, worst 3.09 e- (ss_hot); the stretch goal of 2 e- is missed.
-       Met against 5 e-.
+     - noise budget restated; the noise bench prints each term and the five largest contributors.
+     - noise.read_noise_e, an estimate: 2.74 e- at tt, worst 3.43 e- (ss_hot). Met against 5 e-; the stretch
+       goal of 2 e- is missed (case 17).
    * - 11
-     - During a long exposure SEL stays low and leakage can discharge COL towards 0 V; at the next SEL the 2 uA
-       source needs about 3 us to bring it back, so the first row after a pause is auto-zeroed on a moving column
-       and clips. A bench that reads rows back to back never sees it.
+     - During a long exposure SEL stays low and leakage can discharge COL towards 0 V; at the next SEL the
+       source needs about 3 us to bring it back, so the first row after a pause is auto-zeroed on a moving
+       column and clips.
      - breaks the first row of each frame
-     - the column source stays on, and while SEL is low a park clamp in it (a pixel-type follower with its gate
-       on VSS) takes the 2 uA and holds COL at the dark-row level, between rows and through a pause. This departs
-       from a source that delivers nothing while SEL is low, because a weak clamp could not bring COL back within
-       the 0.5 us between rows. The readout bench pauses 20 us with 100 nA of array leakage on COL after its
-       warm-up rows, and its dark row is the first row after the pause.
-     - readout.first_row_error_e against a steady dark row: -2.8 e- (tt), 25 e- (ss_cold), -115 e- (ss_hot),
-       1.0 e- (ff_cold), against 5 e-. Met at tt and ff_cold; still open at ss_cold and ss_hot, where the bench
-       photodiode's standing charge moves during the pause.
+     - the column source stays on, and while SEL is low the column clamp takes its current and holds COL where
+       the selected pixel puts it during reset. The readout bench pauses 20 us with 100 nA of array leakage on
+       COL after its warm-up rows.
+     - readout.first_row_error_e against a steady dark row: within 0.04 e- at every corner. Met.
+   * - 12
+     - While TX is high the sense node rises 0.38 V, COL follows by 0.165 V and drives OUT_A to its low rail;
+       OUT_A still moves 6.5 mV in the last 0.2 us before SHS.
+     - breaks column_gain (settled within the CDS interval) and readout
+     - an input hold switch (TRACK) between COL and the input capacitors, open from just after SHR until 50 ns
+       after TX is low; a clamp that holds COL at the dark level while TX is high; 4 uA column current.
+     - own rows: readout.settle_mv worst 1.34 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.509 V
+       (ff_hot) against 0.47 V. Met.
+   * - 13
+     - At 105 C the off TX (gate 0 V, photodiode at 0.1 V) passes tens of electrons a microsecond into the
+       sense node.
+     - breaks readout, column_gain and conversion gain at hot corners
+     - TX low level -1.5 V; RST low -0.5 V, because its off current at 0 V also moved the sense node at
+       ff_hot.
+     - own row: readout.retention_loss_e, a 500 e- packet held from just after one row's transfer to the next:
+       worst 0.58 e- (ss_hot) against 1 e-. Met.
+   * - 14
+     - The bench photodiode counts the TX overlap displacement (650 to 1030 e-) as stored electrons.
+     - breaks first_row_dark, column_gain at ff_hot, image lag
+     - the bench photodiode supplies the gate's overlap charge apart from its store, fitted at each corner by
+       AC runs in the readout bench, so only the channel's current fills or empties it.
+     - readout.first_row_error_e within 0.04 e- at every corner (own row first_row_dark, met); readout.lag_e,
+       see case 25.
+   * - 15
+     - The readout takes the first row after the pause as its dark reference, so its conversion gain inherits
+       that row's error.
+     - conversion_gain wrong at hot corners
+     - every row is taken against the steady dark row.
+     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 42.4/42.5 (tt), 34.7/34.7 (ss_cold),
+       34.5/34.6 (ss_hot), 51.8/52.2 (ff_cold), 51.7/51.8 uV/e- (ff_hot). Met.
+   * - 16
+     - The noise bench leaves the sense node at 0.07 to 0.14 V instead of its reset level.
+     - noise estimate at the wrong operating point
+     - a transient of the RST fall finds the reset level; a noiseless 100 GOhm resistor holds SN there.
+     - noise.sn_op_v within 0.1 mV of noise.sn_reset_v at every corner. Met.
+   * - 17
+     - At tt the amplifier and the column current together (1.61 e-) are almost the follower (1.86 e-); the
+       total is 2.48 e- against the 2 e- stretch.
+     - misses read_noise_stretch
+     - column-source gate sampled while SEL is low and held through the row, so the reference chain's noise
+       cancels in CDS; lvt folding sinks at lower gm. The follower alone now gives 2.37 e- at tt (flicker
+       2.19, thermal 0.90), so the stretch is out of reach with this sense node.
+     - noise contributors at tt: follower 2.37 e-, the two folding sinks 0.65 and 0.64, input device 0.49,
+       column cascode 0.47; read_noise_stretch 2.74 e-, missed (stretch, gates nothing).
+   * - 18
+     - readout has 5% margin at ss_cold, and each 0.1 fF of drawn sense node costs about 3% of conversion
+       gain.
+     - readout at risk once extracted
+     - clamp ratio k raised from 0.78 to 0.92; the drawn pixel's sense-node wiring (0.71 fF) is in the
+       channel's estimate.
+     - readout.signal_500e_mv: worst 251 mV (ss_hot), 10% over 228 mV with the drawn wiring. Met.
+   * - 19
+     - No locked corner is fast and hot.
+     - corners incomplete
+     - ff_hot (ff, 1.98 V, 3.63 V, 105 C, resistors and capacitors low) is locked.
+     - every locked row at ff_hot in the sign-off run.
+   * - 20
+     - An unselected pixel whose photodiode overflows pulls its floating sense node below ground; about 2 pA
+       gives over 1.8 V across its follower at ss_cold.
+     - breaks follower_pairs in ordinary scenes
+     - RST stays high in unselected rows, so every idle sense node sits at VRST and drains the overflow.
+     - the readout's unselected pixel carries 1 nA of overflow into its sense node; readout.pair_max_v worst
+       1.677 V (ss_cold). Met.
+   * - 21
+     - A lower TX high level, slower edges or a wider loop cannot keep OUT_A linear: COL may move only 9 to 19
+       mV while the amplifier's input is connected.
+     - case 12 comes back
+     - the hold switch of case 12; its open and close return the same charge, so it leaves no pedestal.
+     - readout.outa_min_v and readout.settle_mv as in case 12. Met.
+   * - 22
+     - Every unselected follower is on with its gate near VRST and its source at COL, so about 1.8 pF of gate
+       capacitance loads the column beyond the 2.5 pF array load.
+     - settling and the first row slower than the bench
+     - one more unselected pixel instance with m = 1021 in the channel carries the array's gate capacitance at
+       each corner's operating point; it stays when the pixel is drawn.
+     - readout at every corner with that load. Met.
+   * - 23
+     - With the column at 0.4 us or slower, OUT_A still moves 1.1 to 1.6 mV over the last 200 ns, and 5 to 7
+       mV with the follower at its 1/f optimum.
+     - settle row against the specified follower length
+     - speed from the column current (4 uA) and the clamp, not from the follower's length; L stays 0.5 um.
+     - at L 1.45 um (the optimum of the 1/f equation) the channel gave 2.77 e- at tt against 2.43 e- at 0.5 um
+       in the same run, settle_mv 16.6 mV at tt and follower pairs of 1.91 V at ss_cold (Design failures).
+       settle_mv at 0.5 um: worst 1.34 mV.
+   * - 24
+     - A park clamp one gate-source voltage of an L 1.25 um device above ground tracks the dark level only at
+       tt.
+     - first_row_dark at ss_cold; any clamp used during TX
+     - the clamp is a replica of the pixel follower on a replica sense node, reset by RST and ten times the
+       pixel's, so it parks COL where the pixel puts it during reset and holds it at the dark level while TX
+       is high.
+     - readout.first_row_error_e and readout.settle_mv at every corner, as above. Met.
+   * - 25
+     - With the sense node about 0.1 V above the photodiode's pinned level, a 500 e- packet leaves more
+       channel charge to go back into the photodiode at the TX fall.
+     - lag row
+     - TX falls over 400 ns to -1.5 V; VRST raised to 0.33 V for room above the pinned level.
+     - own row: readout.lag_e LAGFIG
 
-Checked by the review and found to close: power (44 uW at tt against 60), phase margin in both configurations
-(worst 97.8 and 75.0 deg, ff_cold), MIM area, the order of the SEL edges, and CI time (the whole sign-off run
-takes about a minute on 8 cores).
+Checked by the reviews and found to close: power (53.7 uW at tt against 60), phase margin in both configurations
+(worst 96.4 deg in amplify at ff_cold and 66.0 deg in auto-zero at ss_cold), MIM area, the order of the SEL edges,
+and CI time.

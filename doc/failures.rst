@@ -383,3 +383,23 @@ Eight fingers against one eight-finger device
 The drawn column source gives up to 0.9% more or less current than its schematic. In the kit's models one
 eight-finger cascode device (W 8, L 8) carries 4.6% more current than eight separate 1 um fingers at ff_cold and
 5.2% less at ss_cold, and the drawn fingers are separate; the L 2 mirror devices agree within 0.1%.
+
+Follower at its 1/f optimum
+---------------------------
+Equation 5 of "Noise Reduction Techniques and Scaling Effects towards Photon Counting CMOS Image Sensors" (Section
+3.1) puts the follower's optimum length at 1.45 um for this sense node. With the follower and the column clamp at
+1.45 um, `signoff sim` at tt (2026-12-20, schematics) gave 3.06 e- (follower flicker 2.25 e-, thermal 1.31 e-)
+against 2.74 e- at 0.5 um (2.19 and 0.90 e-), settle_mv 15.2 mV against 0.65 mV, and follower pairs of 1.86 V
+(tt) and 1.91 V (ss_cold), over 1.8 V; at ss_cold the 500 e- readout fell to 32 mV. Earlier runs at 0.8 and 1.2 um
+(before the amplifier was reworked) gave 3.27 and 3.94 e- at tt against 2.81 e- at 0.5 um, with pairs of 1.71 and
+1.86 V at ss_cold. The kit's flicker model gives the longer device at 4 uA no less 1/f noise, and its lower gm
+lets more of its thermal noise and of the column current's through. The follower stays at 0.5 um.
+
+Read noise against the 2 e- stretch
+-----------------------------------
+Three rounds of work on the 2 e- stretch at tt, each a sign-off or `signoff sim` run of the noise bench: the first
+cut read 2.48 e- (follower 1.86 e-, with the sense node at the wrong level); sampling the column source's gate and
+quieter folding sinks brought the amplifier and the column current to 1.1 e- together, and the total to 2.40 e-
+with the follower alone at 2.12 e-; a longer follower (0.8, 1.2 and 1.45 um) made it worse. With the drawn pixel's
+sense-node wiring in the channel the estimate is 2.74 e- at tt, of which the follower is 2.37 e-. The stretch
+needs a lighter sense node than the smallest legal MiM allows, so it stays missed; it gates nothing.

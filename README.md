@@ -7,78 +7,104 @@ clamp-and-sample CDS stage puts their difference on the 200 fF sampling capacito
 read noise, held to 5 e- rms at every corner on some tens of microwatts a column.
 
 The follower is a minimum-width pfet_01v8 whose n-well sits on its own source and whose drain returns to ground
-through the select switch, so it has no body effect and the 1/f noise of a thin-oxide PMOS. Its length comes from
-the gate-referred 1/f equation of "Noise Reduction Techniques and Scaling Effects towards Photon Counting CMOS
-Image Sensors" (Section 3.1, Equation 5) against the sense-node capacitance: the optimum is 1.45 um, and we use
-0.5 um, which costs about 14% more rms 1/f charge but lets the column settle within a row (see
-`doc/failures.rst`).
+through the select switch, so it has no body effect and the 1/f noise of a thin-oxide PMOS. The gate-referred 1/f
+equation of "Noise Reduction Techniques and Scaling Effects towards Photon Counting CMOS Image Sensors" (Section
+3.1, Equation 5) puts its optimum length at 1.45 um for this sense node. We use 0.5 um. With the follower (and
+the column clamp, its replica) at 1.45 um, `signoff sim` of the schematics at tt on 2026-12-20 gave a read-noise
+estimate of 3.06 e- (follower flicker 2.25 e-, thermal 1.31 e-) against 2.74 e- at 0.5 um (2.19 and 0.90 e-),
+because the kit's flicker model gives the longer device no less 1/f noise at this current while its lower gm lets
+more thermal noise through. OUT_A still moved 15.2 mV in the 200 ns before SHS against 0.65 mV, and the follower's
+terminal pairs reached 1.86 V at tt and 1.91 V at ss_cold, over the 1.8 V limit (see `doc/failures.rst`).
 
 ```
-          VDD33                                        VDD18
-            |                                            |
-        [colsrc] <- SEL, park clamp while SEL is low   [bias] <- IBIAS (1 uA drawn out)
-            |                                            |  VREF, VCLAMP, OTA biases, ICOL
- PD -[pixel]-+--- COL ---||Cin 1.6p--+--[OTA]--+-- OUT_A --||Cc 2p-- X --SHS-- OUT
-  RST TX SEL |                       +--||Cf---+    CL            |          | hold 0.3p
-  SN         | array load 2.5 pF     +---AZ----+                SHR-VCLAMP    ADC 200 fF
+          VDD33                                          VDD18
+            |                                              |
+        [colsrc] <- SEL, RST, TX: clamp on a replica     [bias] <- IBIAS (1 uA drawn out)
+            |         sense node, sampled output gate      |  VREF, VCLAMP, OTA biases, ICOL
+ PD -[pixel]-+--- COL --TRACK--||Cin 1.6p--+--[OTA]--+-- OUT_A --||Cc 3.5p-- X --SHS-- OUT
+  RST TX SEL |                             +--||Cf---+   CL 0.5p         |          | hold 0.1p
+  SN         | array load 2.5 pF           +---AZ----+                 SHR-VCLAMP   ADC 200 fF
+             | and 1021 followers' gates
 ```
+
+## Operation
+
+A row is 8.5 us long; times count from SEL rising. RST is high whenever SEL is low, so an idle sense node sits at
+VRST (0.33 V) and drains any overflow. It falls over 0.2 us to -0.5 V at 0.8 us. AZ falls at 3.4 us and SHR at
+4.8 us, which starts the 3 us CDS interval. TRACK opens at 4.9 us and holds the amplifier's input capacitors at
+the column's reset level while TX is high (5.0 to 5.25 us, then a 400 ns fall to -1.5 V), and closes 50 ns after
+TX is low. While TX is high the column clamp holds COL at the dark level, so the transfer pulse neither drives the
+amplifier to a rail nor leaves the column a large step to settle. SHS falls at 7.8 us and SEL at 8.0 us.
+
+| pin | domain | levels | meaning |
+|---|---|---|---|
+| VDD33, VDD18, VSS | | 3.3 V and 1.8 V, each within 10% | supplies |
+| IBIAS | 1.8 V | 1 uA drawn out | bias current |
+| VRST | 3.3 V | 0.33 V | sense-node reset level |
+| TXL | 3.3 V | -1.5 V | TX low level of the unselected rows |
+| PD | 3.3 V | | transfer gate's source, to the photodiode |
+| RST, TX, SEL, TRACK | 3.3 V | RST -0.5 to 3.3 V, TX -1.5 to 3.3 V, others 0 to 3.3 V | pixel phases and the input hold switch, active high |
+| AZ, SHR, SHS | 1.8 V | 0 to 1.8 V | auto-zero, clamp (reset sample), signal sample |
+| OUT, VCLAMP | 1.8 V | | CDS output on the ADC capacitor and its reference level |
+| COL, SN, OUT_A, SN_OFF | | | probe points; SN_OFF is the unselected pixel's sense node |
 
 ## Blocks
 
 Each block is one SPICE subcircuit in `cells/`, with the reason for every device's size beside it. The channel,
-`cells/hespix.spice`, wires them with the estimated wire loads, the 2.5 pF array load and one unselected pixel
-whose sense node is at 0 V.
+`cells/hespix.spice`, wires them with the estimated wire loads, the 2.5 pF array load, one unselected pixel and one
+more instance with m = 1021 that carries the unselected followers' gate capacitance on the column.
 
-| block | supply | what it holds |
-|---|---|---|
-| pixel | 3.3 V | RST, TX and SEL nfet_g5v0d10v5; the pfet_01v8 follower, W 0.42 um, L 0.5 um, n-well on its source; a 1 x 1 um MiM on the sense node (about 3.3 fF in all) |
-| colsrc | 3.3 V | cascoded pfet_g5v0d10v5 mirror, 4 uA into COL at all times, its gate sampled from the reference while SEL is low and held through the row, so the reference chain's noise cancels in CDS; a clamp that replicates the pixel follower, on while SEL is low or TX is high, that takes the current and holds COL at the dark-row level; SEL inverter |
-| colamp | 1.8 V | input hold switch (TRACK), open while TX is high; folded-cascode OTA with a pfet_01v8_lvt input pair and nfet_01v8_lvt folding sinks; Cin of 16 separate 100 fF MiM units, Cf one unit, CL 0.5 pF; NMOS auto-zero switch; VREF sampled on the + input |
-| cds | 1.8 V | 2 pF clamp, 0.3 pF hold, lvt transmission gates and their phase inverters |
-| bias | 1.8 V | mirrors from IBIAS for the OTA, the 0.5 uA column-source reference sink on a low-noise branch of its own, VREF and VCLAMP |
+| block | supply | what it holds | drawn |
+|---|---|---|---|
+| pixel | 3.3 V | RST, TX and SEL nfet_g5v0d10v5; the pfet_01v8 follower, W 0.42 um, L 0.5 um, n-well on its source; a 1 x 1 um MiM on the sense node | 11.2 um2 |
+| colsrc | 3.3 V | cascoded pfet_g5v0d10v5 mirror, 4 uA into COL at all times, its output gate sampled from the reference while SEL is low and held through the row; a column clamp (a replica of the follower on a replica sense node reset by RST) switched on by SEL low and by TX; SEL inverter | 2155 um2 |
+| colamp | 1.8 V | TRACK hold switch; folded-cascode OTA with a pfet_01v8_lvt input pair and lvt folding sinks; Cin of 16 separate 100 fF MiM units, Cf one unit, CL 0.5 pF; NMOS auto-zero switch; VREF sampled on the + input | 8350 um2 |
+| cds | 1.8 V | 3.5 pF clamp, 0.1 pF hold, lvt transmission gates and their phase inverters | no |
+| bias | 1.8 V | mirrors from IBIAS for the OTA, the column-source reference sink, VREF and VCLAMP | no |
 
-The bench photodiode (`benches/ppd.spice`) is a bench model, not part of the channel: it delivers 0 to 500 e-
-through the drawn transfer gate, nothing when empty, and returns at the next transfer the charge that TX pushes
-back into it when it falls.
+The drawn blocks are Magic Tcl scripts in `layout/` that call the kit's device generators (`make layout` writes
+the GDS into `build/layout/`). Each has a sign-off configuration of its own in `signoff/` with one row on that
+block alone, on its extracted layout. Pictures are in `doc/` (`pixel_layout.png`, `colamp_layout.png`,
+`colsrc_layout.png`, each made by the script beside it). The channel itself is still simulated on the schematics,
+with the drawn pixel's sense-node wiring as an estimate; `signoff/pending` says why.
+
+The bench photodiode (`benches/ppd.spice`) is a bench model, not part of the channel. It delivers 0 to 500 e-
+through the drawn transfer gate, nothing when empty, and counts only what the transfer channel moves: the gate's
+overlap charge at PD is supplied apart from its store, fitted at each corner by AC runs in the readout bench.
 
 ## Results
 
-All figures are from the schematics in one sign-off run of 2026-12-19 (`signoff run signoff/hespix.toml`), at
-the four corners of the specification: tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 2.97 V, -40 C), ss_hot (1.62 V,
-2.97 V, 105 C) and ff_cold (1.98 V, 3.63 V, -40 C), and ten fixed-seed mismatch samples at tt where the row asks
-for them. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the model.
-The read noise is an estimate from .noise weighted by the CDS transfer function, with the sampled kT/C terms
-added.
+Unless a line says otherwise, every figure is from the schematics in one sign-off run of 2026-12-20 (`signoff run
+signoff/hespix.toml`), at the five corners of the specification: tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 2.97
+V, -40 C), ss_hot (1.62 V, 2.97 V, 105 C), ff_cold (1.98 V, 3.63 V, -40 C) and ff_hot (1.98 V, 3.63 V, 105 C),
+and ten fixed-seed mismatch samples at tt where the row asks for them. None comes from the model, which is not
+built yet. The read noise is an estimate from .noise weighted by the CDS transfer function, with the sampled kT/C
+terms added.
 
-| row | limit | worst figure | where | source | status |
-|---|---|---|---|---|---|
-| read_noise (estimate) | at most 5 e- rms | 3.09 e- | ss_hot | schematic | met on the schematic; the specification asks for the extracted layout, pending |
-| read_noise_stretch (estimate) | at most 2 e- rms | 2.48 e- | tt | schematic | missed (stretch, gates nothing) |
-| conversion_gain | at least 30 uV/e- | 38.1 uV/e- | ss_cold | schematic | met on the schematic; extracted layout pending |
-| follower_pairs | at most 1.8 V | 1.58 V | ss_cold | schematic | met |
-| follower_pairs_mismatch | at most 1.8 V | 1.52 V | tt, 10 samples | schematic | met |
-| column_gain | at most 5% | 2.5% | ss_hot | schematic | met |
-| column_gain_mismatch | at most 5% | 1.5% | tt, 10 samples | schematic | met |
-| phase_margin_amplify | at least 55 deg | 97.8 deg | ff_cold | schematic | met |
-| phase_margin_autozero | at least 55 deg | 75.0 deg | ff_cold | schematic | met |
-| power | at most 60 uW | 44.2 uW | tt | schematic | met |
-| model_conversion_gain | at most 5% | none | | model | pending: the model is not built yet |
-| readout_typical | at least 228 mV | 300 mV | tt | schematic | met |
-| readout | at least 228 mV | 240 mV | ss_cold | schematic | met |
-| first_row_dark (own row) | within 5 e- | -115 e- | ss_hot | schematic | pending: see `signoff/pending` |
+RESULTS_TABLE
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet
-(the layouts, the model and its bench, the datasheet and the faults still to come); CI prints it. The review
-findings and the run that covers each are in `doc/design_review.rst`, and the design failures met on the way in
-`doc/failures.rst`.
+Conversion gain per corner, from the readout's 500 e- row against the steady dark row and from the noise bench's
+charge gain divided by 16, same run:
+
+CG_TABLE
+
+Each drawn block's own row, on its extracted layout, in the sign-off runs of 2026-12-20 (`signoff run
+signoff/pixel.toml`, `colamp.toml`, `colsrc.toml`), DRC clean in Magic and KLayout and LVS matched:
+
+BLOCK_TABLE
+
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet;
+CI prints it. The review findings and the run that covers each are in `doc/design_review.rst`, and the design
+failures met on the way in `doc/failures.rst`.
 
 ## Benches
 
 | bench | what it prints |
 |---|---|
-| readout | four warm-up rows, a 20 us pause with SEL low, then rows of 0, 50, 250 and 500 e- in 8.5 us rows with a 3 us CDS interval, pins driven through 1 kOhm with 20 ns edges, OUT on 200 fF: cg_uv_per_e, gain_error_pct (OUT_A against COL), pair_max_v, power_uw, signal_500e_mv, first_row_error_e, and sn_min_v and the dark pedestal for reading |
+| readout | a 60 us settle, four warm-up rows, a 20 us pause with SEL low and 100 nA of leakage on COL, then rows of 0, 50, 250, 500 and 0 e- in 8.5 us rows, pins driven through 1 kOhm with 20 ns edges, OUT on 200 fF: cg_uv_per_e, gain_error_pct (OUT_A against COL), pair_max_v, power_uw, signal_500e_mv, first_row_error_e, lag_e, retention_loss_e, settle_mv, outa_min_v, and sn_min_v and the dark pedestal for reading; every row against the steady dark row |
 | noise | read_noise_e and each of its terms, an estimate, with the sense node held at the level it takes after RST falls (sn_reset_v, sn_op_v); the follower's flicker and thermal terms and the five largest contributors per device (contributor1_e to contributor5_e, each with its device) |
 | stability | pm_amplify_deg, pm_autozero_deg and a0_db (the least from rest to 0.55 V above it), from Tian's loop gain broken at the amplifier output; A0 in 25 mV steps below rest and outa_a0_floor_v, the lowest OUT_A reached from rest with A0 of at least 64 dB |
+| pixel_cg, colamp_gain, colsrc_current | each drawn block alone: conversion gain at COL, closed-loop gain error, output current into COL |
 
 What a deck cannot measure with a plain `.meas` is done in `hespix/` (Python, numpy): the readout figures, the
 CDS-weighted noise and the loop gain, each with pytest tests in `tests/`.
@@ -86,14 +112,14 @@ CDS-weighted noise and the loop gain, each with pytest tests in `tests/`.
 ## Tools and use
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line SIGNOFF PASS
-means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice
-and the sky130A kit under `PDK_ROOT`; Python packages are in `requirements.txt`.
+means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice,
+Magic and the sky130A kit under `PDK_ROOT`; Python packages are in `requirements.txt`.
 
 On a fresh machine two commands do all the set-up:
 
 ```
 make sim     # the channel at typical: readout, noise and stability figures
-make test    # pytest, the pending list and signoff run on each configuration, as CI does
+make test    # pytest, the pending list, the layouts and signoff run on each configuration, as CI does
 ```
 
 `.ci/run` installs what the project uses and runs `make test`.
