@@ -44,8 +44,12 @@ rrstg RSTS RST 1k
 vtxw TXW TXLS PULSE(0 {vdd33 - txlow} {twarm + 5u} {tedge} {txfall} {0.25u - tedge} {trow} {nwarm})
 vtx TXS TXW PULSE(0 {vdd33 - txlow} {tfirst + 5u} {tedge} {txfall} {0.25u - tedge} {trow} 5)
 rtx TXS TX 1k
-* the bench photodiode's copy of the transfer gate
+* the bench photodiode's copies of the transfer gate and of the nets beside its terminal that move
 vphotodiode photodiode_gate TX 0
+vphotodiode_sense photodiode_sense SN 0
+vphotodiode_drain photodiode_drain xch.xcore.xpix.fd 0
+vphotodiode_reset photodiode_reset RST 0
+vphotodiode_level photodiode_level VRST 0
 
 vtrackh TRACKH 0 PWL(0 0 1u {vdd33})
 vtrackw TRACKW TRACKH PULSE(0 {-vdd33} {twarm + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} {nwarm})
@@ -88,24 +92,67 @@ xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL S
 .options trtol=1 reltol=1e-4 gmin=1e-15
 .tran 5n {tend}
 
-* overlap of the transfer gate at PD for the bench photodiode, channel off, from two AC levels
-* The photodiode's store must not count the gate's overlap charge, so the bench photodiode supplies it apart,
-* fitted here to the kit's fixed and lightly doped overlap at this corner; a third level checks the fit.
+* capacitance and leakage at PD for the bench photodiode, channel off, at PD's rest and 0.5, 1 and 0.25 V above it
+* The photodiode's store must count only the channel's electrons, so the bench photodiode supplies the TX gate's
+* overlap and the rest of PD's own capacitance and leakage apart. The overlap is fitted to the kit's fixed and
+* lightly doped overlap from the first two levels, and the third checks it. The rest, the current into PD for 1 V
+* of AC on PD less the overlap and the couplings to the other nets beside it, is its capacitance to ground, fitted
+* to the model's graded form from the first three levels; the fourth checks it. Each coupling is the current into
+* PD for AC on its own net. The probes hold those nets still, except the one driven.
 .control
+let grading = 0.7
+let vpin = 0.1
+let omega = 2*pi*1e6
 alter c.xppd.chold = 1n
+alter c.xppd.csense_probe = 1n
+alter c.xppd.cdrain_probe = 1n
+alter c.xppd.creset_probe = 1n
+alter c.xppd.clevel_probe = 1n
 alter @vtx[acmag] = 1
-foreach shift 0 0.5 1
+foreach shift 0 0.5 1 0.25
   alter v.xppd.vsense dc = $shift
   op
   let level = v(photodiode_gate) - v(pd)
   set level$shift = "$&level"
+  let lift = v(pd) - const.vpin
+  set lift$shift = "$&lift"
   ac lin 1 1e6 1e6
-  let overlap = imag(i(v.xppd.vsense))/(2*pi*1e6)
+  let overlap = imag(i(v.xppd.vsense))/const.omega
   set overlap$shift = "$&overlap"
+  alter @vtx[acmag] = 0
+  alter @v.xppd.vsense[acmag] = 1
+  ac lin 1 1e6 1e6
+  let node = -imag(i(v.xppd.vsense))/const.omega
+  set node$shift = "$&node"
+  alter @v.xppd.vsense[acmag] = 0
+  alter @vtx[acmag] = 1
 end
-alter v.xppd.vsense dc = 0
-alter c.xppd.chold = 0
 alter @vtx[acmag] = 0
+* DC current at PD at the pinned level: PD is the reservoir's level plus the shift
+alter v.xppd.vsense dc = 0
+op
+let pinning = const.vpin - v(xppd.reservoir)
+alter v.xppd.vsense dc = $&pinning
+op
+let leakage = i(v.xppd.vsense)
+set leakage = "$&leakage"
+let pinned = v(pd) - const.vpin
+set leakage_level = "$&pinned"
+alter v.xppd.vsense dc = 0
+op
+foreach net sense drain reset level
+  alter @v.xppd.v{$net}_probe[acmag] = 1
+  ac lin 1 1e6 1e6
+  let coupling = imag(i(v.xppd.vsense)/v(photodiode_{$net}))/const.omega
+  set coupling_$net = "$&coupling"
+  alter @v.xppd.v{$net}_probe[acmag] = 0
+end
+alter c.xppd.chold = 0
+alter c.xppd.csense_probe = 0
+alter c.xppd.cdrain_probe = 0
+alter c.xppd.creset_probe = 0
+alter c.xppd.clevel_probe = 0
+setplot const
 let level = vector(3)
 let level[0] = $level0
 let level[1] = $level0.5
@@ -124,6 +171,78 @@ let overlap_check_af = check*1e18
 echo overlap_fixed_ff = $&overlap_fixed_ff
 echo overlap_doped_ff = $&overlap_doped_ff
 echo overlap_check_af = $&overlap_check_af
+* own capacitance to ground: a + b*u + c*u*u, with u from each level's PD
+let moving = ($coupling_sense) + ($coupling_drain) + ($coupling_reset) + ($coupling_level)
+let own = vector(4)
+let own[0] = $node0 - $overlap0 - moving
+let own[1] = $node0.5 - $overlap0.5 - moving
+let own[2] = $node1 - $overlap1 - moving
+let own[3] = $node0.25 - $overlap0.25 - moving
+let lift = vector(4)
+let lift[0] = $lift0
+let lift[1] = $lift0.5
+let lift[2] = $lift1
+let lift[3] = $lift0.25
+let u = 1/sqrt(1 + lift/grading)
+let first = (own[1] - own[0])/(u[1] - u[0])
+let second = ((own[2] - own[1])/(u[2] - u[1]) - first)/(u[2] - u[0])
+let own_b = first - second*(u[0] + u[1])
+let own_a = own[0] - own_b*u[0] - second*u[0]*u[0]
+let own_check = own[3] - own_a - own_b*u[3] - second*u[3]*u[3]
+* PD keeps 35 aF of it, a little more than the schematic's token junction has at any corner (23 to 33 aF at the
+* pinned level). The model then supplies nothing on the schematic, the drawn pixel keeps what the schematic has,
+* and an empty photodiode's node stays a capacitor (Design failures, "Photodiode node left without capacitance").
+* The rest is supplied from the pinned level up to where the fit falls to 35 aF, found by bisection within 3 V.
+let kept = 35e-18
+let excess = own_a + own_b + second - kept
+let low = 0
+let high = 3
+let count = 0
+while count < 40
+  let middle = 0.5*(low + high)
+  let um = 1/sqrt(1 + middle/grading)
+  let excess_middle = own_a + own_b*um + second*um*um - kept
+  if excess_middle gt 0
+    let low = middle
+  else
+    let high = middle
+  end
+  let count = count + 1
+end
+let own_supplied_ff = 0
+if excess gt 0
+  alter v.xppd.vfixeda dc = (own_a - kept)*1e15
+  alter v.xppd.vfixedb dc = own_b*1e15
+  alter v.xppd.vfixedc dc = second*1e15
+  alter v.xppd.vcrossing dc = low
+  let own_supplied_ff = excess*1e15
+end
+alter v.xppd.vleakage dc = $leakage
+alter c.xppd.csense_pin = -($coupling_sense)
+alter c.xppd.cdrain_pin = -($coupling_drain)
+alter c.xppd.creset_pin = -($coupling_reset)
+alter c.xppd.clevel_pin = -($coupling_level)
+alter c.xppd.csense_ground = $coupling_sense
+alter c.xppd.cdrain_ground = $coupling_drain
+alter c.xppd.creset_ground = $coupling_reset
+alter c.xppd.clevel_ground = $coupling_level
+let own_pinned_ff = (own_a + own_b + second)*1e15
+let own_check_af = own_check*1e18
+let coupling_sense_ff = $coupling_sense*1e15
+let coupling_drain_ff = $coupling_drain*1e15
+let coupling_reset_ff = $coupling_reset*1e15
+let coupling_level_ff = $coupling_level*1e15
+echo own_pinned_ff = $&own_pinned_ff
+echo own_check_af = $&own_check_af
+echo own_supplied_ff = $&own_supplied_ff
+let leakage_fa = $leakage*1e15
+let leakage_level_mv = $leakage_level*1e3
+echo leakage_fa = $&leakage_fa
+echo leakage_level_mv = $&leakage_level_mv
+echo coupling_sense_ff = $&coupling_sense_ff
+echo coupling_drain_ff = $&coupling_drain_ff
+echo coupling_reset_ff = $&coupling_reset_ff
+echo coupling_level_ff = $&coupling_level_ff
 run
 * the .meas lines have run with the transient; quit before they run again
 quit
