@@ -403,3 +403,33 @@ quieter folding sinks brought the amplifier and the column current to 1.1 e- tog
 with the follower alone at 2.12 e-; a longer follower (0.8, 1.2 and 1.45 um) made it worse. With the drawn pixel's
 sense-node wiring in the channel the estimate is 2.74 e- at tt, of which the follower is 2.37 e-. The stretch
 needs a lighter sense node than the smallest legal MiM allows, so it stays missed; it gates nothing.
+
+Drawn photodiode terminal filling and emptying
+----------------------------------------------
+On the extracted pixel PD is a 0.12 um2 n+ diffusion with a metal pin, with 0.24 fF to ground and 0.09 fF to SN,
+the follower's drain, RST and VRST at tt, against 0.03 fF on the schematic. With an empty store PD rose to the
+sense node while TX was high, and the next packet first paid for pulling the diffusion back down: 119 to 269 e- of
+retention loss, 28 to 29 e- of lag and 71 e- in the first row at the hot corners (readout on the extracted pixel).
+The bench photodiode now measures PD's capacitance at its corner with the channel off, to ground from three AC
+levels and each coupling from AC on its own net, and supplies it apart from the store, as it does the overlap.
+Retention on the extracted pixel is now 0.37 to 0.57 e- and the first row -0.02 to 0.71 e-.
+
+Photodiode node without capacitance
+-----------------------------------
+Supplying all of PD's capacitance left an empty photodiode's node with neither capacitance nor conductance, and
+the run failed at its first step. PD keeps 35 aF, a little more than the schematic's token junction (23 to 33 aF at
+the pinned level), so nothing is supplied on the schematic pixel.
+
+Supplied junction against the body resistance
+---------------------------------------------
+With the drawn junction's capacitance supplied exactly, a step-to-step oscillation grew in the 60 us before the
+first row, faster at shorter time steps and damped under Gear integration: the kit's nfet_g5v0d10v5 has its
+junction behind body resistances, so it looks resistive at the fastest rates. The supplied term now follows PD
+through a 1 ns lag.
+
+Drawn photodiode junction leaking into the store
+------------------------------------------------
+Once its capacitance was supplied apart, the drawn diffusion's junction leakage (0.55 pA at ss_hot and ff_hot,
+3.4 e- per us) showed as dark charge in the store: -26 e- of retention and 69 e- in the first row. The DC current at
+PD at the pinned level with the channel off is supplied apart from the store; the off channel's own current still
+reaches it, so retention still judges TX.
