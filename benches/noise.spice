@@ -2,7 +2,7 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.33 txlow=-1.5 azhold=0
+.param vdd=1.8 vdd33=3.3 vrst=0.36 txlow=-1.75 azhold=0
 
 * supplies and references
 vdd18 VDD18 0 {vdd}

@@ -2,20 +2,30 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.33
+.param vdd=1.8 vdd33=3.3
+* reset level: room above the photodiode's 0.1 V pinned level for the TX fall, within the follower pair
+* limit (COL is 1.71 V while RST is high at ss_cold); at 0.38 V the column source at ss_cold lost headroom,
+* and the gain error and the settling of the 500 e- row grew
+.param vrst=0.36
 
 * row timing
 * The first SEL waits 60 us for the column and its filtered source to come up after power-up: with 14 us the
 * filtered gate was still settling at ss_cold in the warm-up rows, and the steady dark row was not steady.
 .param trow=8.5u tedge=20n rstfall=0.2u twarm=60u nwarm=4 tpause=20u
-* TX holds a 500 e- packet for a whole row at 105 C only well below 0 V; it falls slowly, so that its
-* channel charge goes to the sense node rather than back into the photodiode
-.param txlow=-1.5 txfall=0.4u rstlow=-0.5
+* TX holds a 500 e- packet for a whole row at 105 C only well below 0 V
+* RST low at -0.2 V kicks the sense node less than -0.5 V did, which is room for the TX fall.
+.param txlow=-1.75 rstlow=-0.2
+* TX fall: 40 ns high, then a fast step to txramptop, a slow ramp to txrampbottom, and a fast step to txlow.
+* The step pushes the photodiode side of the channel well below the sense node, so the point where it pins
+* no longer follows the sense node's level; the ramp then lets the channel carry its charge to the sense
+* node through the level where the photodiode side pins, 0.76 V at ss_cold down to 0 V at ff_hot. TX is at
+* its low level 100 ns before TRACK closes.
+.param txwidth=40n txramptop=0.9 txrampbottom=-0.1 txramp=100n
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}
-* the amplifier's input is held from just after SHR until the clamp has let go during the TX fall
-.param trackoff=4.9u trackon=5.5u
+* the amplifier's input is held from just after SHR until TX has reached its low level
+.param trackoff=4.9u trackon=5.3u
 
 * supplies and bias ramp up together
 vdd18 VDD18 0 PWL(0 0 1u {vdd})
@@ -35,14 +45,21 @@ rsel SELS SEL 1k
 
 * RST is high whenever SEL is low, and falls over 0.2 us to keep its channel charge off the sense node.
 * It falls below ground: at 0 V the off switch passed a few pA from VRST into the sense node at 105 C,
-* and COL crept by 0.5 mV/us.
+* and COL crept by 0.5 mV/us; at -0.2 V the dark rows at ff_hot move no more than they did at -0.5 V.
 vrsth RSTH 0 PWL(0 0 1u {vdd33})
 vrstw RSTW RSTH PULSE(0 {rstlow - vdd33} {twarm + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} {nwarm})
 vrstg RSTS RSTW PULSE(0 {rstlow - vdd33} {tfirst + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} 5)
 rrstg RSTS RST 1k
 
-vtxw TXW TXLS PULSE(0 {vdd33 - txlow} {twarm + 5u} {tedge} {txfall} {0.25u - tedge} {trow} {nwarm})
-vtx TXS TXW PULSE(0 {vdd33 - txlow} {tfirst + 5u} {tedge} {txfall} {0.25u - tedge} {trow} 5)
+* TX is the sum of three pulses that rise together: the base up to txrampbottom, the ramp from there to
+* txramptop, and the top from there to vdd33; each has a source for the warm-up rows and one for the rest
+vtxbasew TXBW TXLS PULSE(0 {txrampbottom - txlow} {twarm + 5u} {tedge} {tedge} {txwidth + tedge + txramp}
++ {trow} {nwarm})
+vtxbase TXB TXBW PULSE(0 {txrampbottom - txlow} {tfirst + 5u} {tedge} {tedge} {txwidth + tedge + txramp} {trow} 5)
+vtxrampw TXRW TXB PULSE(0 {txramptop - txrampbottom} {twarm + 5u} {tedge} {txramp} {txwidth + tedge} {trow} {nwarm})
+vtxramp TXR TXRW PULSE(0 {txramptop - txrampbottom} {tfirst + 5u} {tedge} {txramp} {txwidth + tedge} {trow} 5)
+vtxtopw TXTW TXR PULSE(0 {vdd33 - txramptop} {twarm + 5u} {tedge} {tedge} {txwidth} {trow} {nwarm})
+vtx TXS TXTW PULSE(0 {vdd33 - txramptop} {tfirst + 5u} {tedge} {tedge} {txwidth} {trow} 5)
 rtx TXS TX 1k
 * the bench photodiode's copy of the transfer gate
 vphotodiode photodiode_gate TX 0

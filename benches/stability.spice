@@ -1,7 +1,7 @@
 * hespix stability: loop gain broken at the amplifier output, amplify and auto-zero configurations, Tian's method
 .include ../cells/hespix.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.33 txlow=-1.5
+.param vdd=1.8 vdd33=3.3 vrst=0.36 txlow=-1.75
 * configuration and probe selectors, changed by alterparam below
 .param autozero=0 vinj=1 iinj=0 azhold=0 shift=0
 

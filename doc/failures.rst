@@ -250,5 +250,70 @@ its pinned level earlier and more charge stays behind. A slower linear fall help
 6.7 e- at 800 ns, 6.2 e- at 1.6 and 3.2 us), and so does a fall split into a fast part to 1 V and a slow rest
 (7.4 e-). A lower TX low level helps more (ff_cold at 400 ns: 8.4 e- at -1 V, 6.9 e- at -2 V, 5.7 e- at -3 V), but
 even -3 V with an 800 ns fall leaves 5.2 e- at ff_cold. Raising the reset level by 0.1 and 0.2 V gave 5.0 and
-3.7 e- at ff_cold (-1.5 V, 400 ns). The row needs more room between the sense node and the pinned level than the
-TX drive can give; it stays open.
+3.7 e- at ff_cold (-1.5 V, 400 ns). The TX fall is now a 20 ns step to 0.9 V, a 100 ns ramp to -0.1 V and a
+20 ns step to the low level, with VRST 0.36 V, TX low -1.75 V and RST low -0.2 V; the entries below record the
+drives that did not get there.
+
+TX held just above its threshold
+--------------------------------
+A fast fall to a fixed level, a hold there and a fast fall to -1.5 V (readout bench, VRST 0.33 V) met the lag row
+at one corner at a time: ff_cold 2.5 e- at 0.6 V, ss_cold 2.2 to 2.9 e- at 0.75 to 0.8 V, tt 2.1 e- at 0.55 V, but
+3.9 to 12.5 e- 0.1 V to either side and up to 25 e- further out. Below its window a corner's channel cannot drain
+what the fast fall pushed back; above it the photodiode side settles to the sense node during the hold and the last
+fall carries the sense node's level. The windows follow the transfer gate's threshold, which spreads over 0.54 V
+(100 pA with the photodiode side at 0.1 V: 0.70 V at ss_cold, 0.56 V ff_cold, 0.45 V tt, 0.32 V ss_hot, 0.16 V
+ff_hot). At 105 C no level worked with a 300 ns hold: ff_hot read 9.6 to 15 e- from 0.35 to 0.65 V, and at ss_hot
+the low levels left the photodiode node floating above its pinned level, 1.5 to 12.5 e- of retention loss. The
+column clamp is off at these levels, COL rose by up to 0.1 V during the hold and OUT_A fell as low as 0.27 V.
+
+Descending staircase
+--------------------
+Steps of 0.1 V every 35 ns from 0.9 V to 0 V, in a bench of the pixel and the bench photodiode alone with COL tied
+1.3 V above the sense node, left a 6.1 e- difference in the photodiode's store at ff_cold, and at ss_hot and ff_hot
+a floating photodiode node that held the sense node's level. A 0.1 V step pushes too little charge to pin the
+photodiode side, so it keeps following the sense node from one step to the next. Dips to 0 V between the steps
+pinned it, but the hot corners then drained and floated again before the last fall.
+
+Slow ramp through the middle levels
+-----------------------------------
+A fast fall to 0.85 V and a 350 ns ramp to 0 V (readout bench, VRST 0.33 V) gave 4.2 e- at ff_cold and 2.8 e- at
+ss_cold, but at ff_hot the channel kept up with the ramp to the end and left the photodiode node floating, 1.7 e-
+of retention loss, and with the clamp off for about 350 ns settle_mv reached 2.9 mV and OUT_A 0.30 V. With more
+room (VRST 0.38 V, TX low -2 V, RST low -0.2 V) the cold corners came to 1.5 to 2.3 e- in the pixel bench, and both
+hot corners floated. Ramps of 2 to 4 mV/ns are too slow for 105 C, where the photodiode side must still pin.
+
+Second short TX pulse for the hot corners
+-----------------------------------------
+A second pulse to 0.25 to 0.45 V for 30 to 60 ns after the fall, to drain what the fall left at 105 C, brought
+ff_hot to 3.5 to 6 e- in the pixel bench, with 0 to 8 e- left in the photodiode at the end, at or close to
+floating. The drain finishes early, and the photodiode side then rises towards the sense node before the last fall.
+Not taken to the readout bench.
+
+Reset level 0.38 V
+------------------
+VRST 0.38 V keeps COL below the follower pair limit (1.73 V at ss_cold), but during the row COL sits at 1.67 V at
+ss_cold (1.62 V at 0.33 V) and the column source runs short of headroom: with the 400 ns fall the gain error rose
+from 1.2% to 2.1% and settle_mv from 1.5 to 2.2 mV (3.2 mV with TX low -2 V and RST low -0.2 V), and with a 250 ns
+fall the lag row read 6.2 e- against 4.4 e- left in the photodiode, the column carrying part of the 500 e- row into
+the next. At 0.35 and 0.36 V the same fall gave settle_mv 1.27 and 1.39 mV and gain errors of 1.35% and 1.53%; VRST
+is 0.36 V.
+
+TX low -2 V and -2.5 V with a shaped fall
+-----------------------------------------
+A lower TX low level lifts the sense node further while TX passes 0.9 to 0 V, which is room for the fall, but the
+clamp's TX switch is off there and COL follows the sense node up: at ss_hot it was still 14 mV above its final
+level when TRACK closed, and the amplifier, which settles with about 0.5 us, carried the rest to SHS. With a 60 ns
+slow segment and TX low -2 V settle_mv was 2.0 to 2.2 mV at ss_hot (2.3 mV at -2.5 V) and OUT_A fell to 0.36 to
+0.39 V at ff_hot. TX low is -1.75 V: 1.80 mV and 0.425 V.
+
+Lag figure scattered by the trapezoid rule
+------------------------------------------
+With the bench's trapezoid rule at reltol 1e-4, a drive with a step to 0.85 V read 6.1 e- of lag at ss_cold and
+3.3 e- with reltol 1e-5 (3.6 and 3.5 e- with Gear at 1e-4 and 1e-5); the lag row's own pushback differed from the
+steady row's by 2.1 e- at 1e-4 and 0.4 e- at 1e-5. Moving TRACK from 5.3 to 5.4 us moved lag_e at ff_cold between
+2.4 and 3.3 e- while the photodiode's own difference stayed at 3.0 e-. The present drive reads 3.4, 2.7, 3.0, 3.1
+and 3.4 e- (tt, ss_cold, ss_hot, ff_cold, ff_hot) with the bench's settings and 2.8, 2.3, 3.0, 3.3 and 3.2 e- with
+Gear at 1e-5, which takes about 2.5 times as long; the 400 ns fall it replaces reads 5.1, 5.3, 3.7, 7.2 and 4.7 e-
+there. About one run in a hundred also stopped with a too-small time step, mostly at a SEL or RST edge; with TRACK
+at 5.25 us the tt mismatch sample of seed 4 stopped at the SEL rise of the 500 e- row, and TRACK is at 5.3 us,
+where the five corners and seeds 1 to 10 all run.
