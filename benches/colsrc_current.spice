@@ -1,7 +1,7 @@
 * colsrc output current: gate sampled while SEL is low, then held with SEL high and COL at three levels
 .include ../cells/bias.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.33 rstlow=-0.5 txlow=-1.5 vcol=1.45
+.param vdd=1.8 vdd33=3.3 vrst=0.36 rstlow=-0.2 txlow=-1.75 vcol=1.45
 * SEL rises at 2 us and stays high for a row of 8 us
 .param tsel=2u tedge=20n trow=8u
 

@@ -1,6 +1,6 @@
 * hespix pixel conversion gain: a 500 e- charge step on the sense node after reset, read at COL
 
-.param vdd33=3.3 vrst=0.33 rstlow=-0.5 txlow=-1.5 vpin=0.1
+.param vdd33=3.3 vrst=0.36 rstlow=-0.2 txlow=-1.75 vpin=0.1
 
 * supply, column source and column load
 vdd33 VDD33 0 {vdd33}
