@@ -10,7 +10,8 @@ The follower is a minimum-width pfet_01v8 whose n-well sits on its own source an
 through the select switch, so it has no body effect and the 1/f noise of a thin-oxide PMOS. The gate-referred 1/f
 equation of "Noise Reduction Techniques and Scaling Effects towards Photon Counting CMOS Image Sensors" (Section
 3.1, Equation 5) puts its optimum length at 1.45 um for this sense node. We use 0.5 um. With the follower (and
-the column clamp, its replica) at 1.45 um, `signoff sim` of the schematics at tt on 2026-12-20 gave a read-noise
+the column clamp, its replica) at 1.45 um, `signoff sim` of the schematics at tt on 2026-12-20, before the TX
+drive was shaped, gave a read-noise
 estimate of 3.06 e- (follower flicker 2.25 e-, thermal 1.31 e-) against 2.74 e- at 0.5 um (2.19 and 0.90 e-),
 because the kit's flicker model gives the longer device no less 1/f noise at this current while its lower gm lets
 more thermal noise through. OUT_A still moved 15.2 mV in the 200 ns before SHS against 0.65 mV, and the follower's
@@ -30,20 +31,24 @@ terminal pairs reached 1.86 V at tt and 1.91 V at ss_cold, over the 1.8 V limit 
 ## Operation
 
 A row is 8.5 us long; times count from SEL rising. RST is high whenever SEL is low, so an idle sense node sits at
-VRST (0.33 V) and drains any overflow. It falls over 0.2 us to -0.5 V at 0.8 us. AZ falls at 3.4 us and SHR at
+VRST (0.36 V) and drains any overflow. It falls over 0.2 us to -0.2 V at 0.8 us. AZ falls at 3.4 us and SHR at
 4.8 us, which starts the 3 us CDS interval. TRACK opens at 4.9 us and holds the amplifier's input capacitors at
-the column's reset level while TX is high (5.0 to 5.25 us, then a 400 ns fall to -1.5 V), and closes 50 ns after
-TX is low. While TX is high the column clamp holds COL at the dark level, so the transfer pulse neither drives the
-amplifier to a rail nor leaves the column a large step to settle. SHS falls at 7.8 us and SEL at 8.0 us.
+the column's reset level through the transfer, and closes at 5.3 us. While TX is high the column clamp holds COL
+at the dark level, so the transfer pulse neither drives the amplifier to a rail nor leaves the column a large step
+to settle. TX rises at 5.0 us and stays high for 40 ns, then steps to 0.9 V, ramps to -0.1 V over 100 ns and steps
+to its low level of -1.75 V, which holds a packet at 105 C. The step pins the photodiode side of the channel at
+nearly the same level whatever the packet was, and the ramp then lets the channel's charge drain to the sense node
+near the gate's threshold at every corner, so little of it goes back into the photodiode as lag. SHS falls at
+7.8 us and SEL at 8.0 us.
 
 | pin | domain | levels | meaning |
 |---|---|---|---|
 | VDD33, VDD18, VSS | | 3.3 V and 1.8 V, each within 10% | supplies |
 | IBIAS | 1.8 V | 1 uA drawn out | bias current |
-| VRST | 3.3 V | 0.33 V | sense-node reset level |
-| TXL | 3.3 V | -1.5 V | TX low level of the unselected rows |
+| VRST | 3.3 V | 0.36 V | sense-node reset level |
+| TXL | 3.3 V | -1.75 V | TX low level of the unselected rows |
 | PD | 3.3 V | | transfer gate's source, to the photodiode |
-| RST, TX, SEL, TRACK | 3.3 V | RST -0.5 to 3.3 V, TX -1.5 to 3.3 V, others 0 to 3.3 V | pixel phases and the input hold switch, active high |
+| RST, TX, SEL, TRACK | 3.3 V | RST -0.2 to 3.3 V, TX -1.75 to 3.3 V with a 0.9 V step, others 0 to 3.3 V | pixel phases and the input hold switch, active high |
 | AZ, SHR, SHS | 1.8 V | 0 to 1.8 V | auto-zero, clamp (reset sample), signal sample |
 | OUT, VCLAMP | 1.8 V | | CDS output on the ADC capacitor and its reference level |
 | COL, SN, OUT_A, SN_OFF | | | probe points; SN_OFF is the unselected pixel's sense node |
@@ -81,17 +86,49 @@ and ten fixed-seed mismatch samples at tt where the row asks for them. None come
 built yet. The read noise is an estimate from .noise weighted by the CDS transfer function, with the sampled kT/C
 terms added.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| read_noise (estimate) | at most 5 e- rms | 3.44 e- | ss_hot | schematic, drawn sense-node wiring as an estimate | met on the schematic; the extracted channel is pending |
+| read_noise_stretch (estimate) | at most 2 e- rms | 2.74 e- | tt | schematic | missed (stretch, gates nothing) |
+| conversion_gain | at least 30 uV/e- | 34.6 uV/e- | ss_hot | schematic, drawn sense-node wiring as an estimate | met on the schematic; the extracted channel is pending |
+| follower_pairs | at most 1.8 V | 1.71 V | ss_cold | schematic | met |
+| follower_pairs_mismatch | at most 1.8 V | 1.61 V | tt, 10 samples | schematic | met |
+| column_gain | at most 5% | 0.78% | ss_cold | schematic | met |
+| column_gain_mismatch | at most 5% | 0.54% | tt, 10 samples | schematic | met |
+| phase_margin_amplify | at least 55 deg | 90.7 deg | ss_cold | schematic | met |
+| phase_margin_autozero | at least 55 deg | 62.8 deg | ss_cold | schematic | met |
+| power | at most 60 uW | 53.7 uW | tt | schematic | met |
+| model_conversion_gain | at most 5% | none | | model | pending: the model is not built yet |
+| readout_typical | at least 228 mV | 311 mV | tt | schematic | met |
+| readout | at least 228 mV | 253 mV | ss_hot | schematic | met |
+| first_row_dark (own row) | within 5 e- | 0.75 e- | ss_cold | schematic | met |
+| lag (own row) | within 5 e- | 3.41 e- | ff_hot | schematic | met |
+| settle (own row) | at most 2 mV | 0.96 mV | ss_hot | schematic | met |
+| outa_low (own row) | at least 0.47 V | 0.479 V | ff_hot | schematic | met |
+| retention (own row) | within 1 e- | 0.70 e- | ss_hot | schematic | met |
 
 Conversion gain per corner, from the readout's 500 e- row against the steady dark row and from the noise bench's
 charge gain divided by 16, same run:
 
-CG_TABLE
+| corner | readout cg_uv_per_e | noise charge_gain_uv_per_e / 16 |
+|---|---|---|
+| tt | 42.52 | 42.53 |
+| ss_cold | 34.86 | 34.68 |
+| ss_hot | 34.64 | 34.63 |
+| ff_cold | 52.15 | 52.21 |
+| ff_hot | 51.87 | 51.83 |
 
 Each drawn block's own row, on its extracted layout, in the sign-off runs of 2026-12-20 (`signoff run
 signoff/pixel.toml`, `colamp.toml`, `colsrc.toml`), DRC clean in Magic and KLayout and LVS matched:
 
-BLOCK_TABLE
+| block | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | area |
+|---|---|---|---|---|---|---|---|---|
+| pixel | conversion gain at COL, 500 e- on SN | at least 32 uV/e- | 41.56 | 34.25 | 34.06 | 50.68 | 50.34 | 11.2 um2 |
+| colamp | closed-loop gain error from 16 | at most 1.5% | 0.070 | 0.047 | 0.096 | 0.115 | 0.047 | 8350 um2 |
+| colsrc | output current at COL 1.45 V | 3.9 to 4.8 uA | 4.348 | 4.208 | 4.136 | 4.563 | 4.476 | 2155 um2 |
+
+The drawn sense node is 0.71 fF heavier than the schematic's (3.82 against 3.11 fF at tt on the pixel bench), which
+is why the channel carries a 0.6 fF estimate on SN.
 
 `signoff/pending` lists every row that is not met and every part of the specification that is not built yet;
 CI prints it. The review findings and the run that covers each are in `doc/design_review.rst`, and the design
