@@ -1,22 +1,7 @@
 # hespix 4T pixel, drawn from the sky130A device generators
 # Run from the build folder; writes pixel.mag, the device cells and pixel.gds there.
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-proc device {name type x y args} {
-    box values 0 0 0 0
-    box position ${x}um ${y}um
-    magic::gencell sky130::$type $name {*}$args
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 load pixel -force
 cellname delete (UNNAMED)
@@ -29,10 +14,10 @@ box values 0 0 0 0
 
 # Reset and transfer: one two-finger device, so that both gates share the 0.29 um sense-node diffusion.
 # Gate contacts on top only. The sense-node diffusion gets no metal; it leaves at the bottom in li.
-device rsttx sky130_fd_pr__nfet_g5v0d10v5 -0.935 -0.34 w 0.42 l 0.5 nf 2 guard 0 topc 1 botc 0 viasrc 0
+device rsttx nfet_g5v0d10v5 -0.935 -0.34 w 0.42 l 0.5 nf 2 guard 0 topc 1 botc 0 viasrc 0
 
 # select
-device sel sky130_fd_pr__nfet_g5v0d10v5 1.235 -0.34 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+device sel nfet_g5v0d10v5 1.235 -0.34 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 
 # Follower under the sense node, drawn by hand: the generator's n-well reaches 0.5 um above the
 # diffusion and would meet the MiM. The well stays 0.825 um below the 5 V diffusions (hvi.5 and

@@ -1,6 +1,8 @@
-"""Generates doc/colsrc_layout.png from the column source's GDS with KLayout's Python module.
+"""Generates the layout pictures in doc/ from the built GDS with KLayout's Python module.
 
-    $PYTHON_EXE doc/colsrc_layout.py build/layout/colsrc.gds doc/colsrc_layout.png
+    $PYTHON_EXE doc/layout_picture.py build/layout/CELL.gds doc/CELL_layout.png MARGIN_UM PIXELS_PER_UM
+
+The committed pictures were made with pixel 0.2 160, colamp 1 6 and colsrc 1 12, which keep each under 80 kB.
 """
 import os
 import sys
@@ -8,6 +10,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+margin, scale = float(sys.argv[3]), float(sys.argv[4])
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -18,8 +21,6 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 
-# the cell's extent and a 1 um margin, at 12 pixels per um, which keeps the picture near 30 kB
-box = view.active_cellview().cell.dbbox().enlarged(1, 1)
+box = view.active_cellview().cell.dbbox().enlarged(margin, margin)
 view.zoom_box(box)
-scale = 12
 view.save_image(png, int(box.width() * scale), int(box.height() * scale))
