@@ -68,7 +68,9 @@ vphotodiode_drain photodiode_drain xch.xcore.xpix.fd 0
 vphotodiode_reset photodiode_reset RST 0
 vphotodiode_level photodiode_level VRST 0
 
-vtrackh TRACKH 0 PWL(0 0 1u {vdd33})
+* TRACK is also low while SEL is low, so that the parked column does not drive OUT_A to a rail between rows
+vtrackselw TRACKSW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {8u - tedge} {trow} {nwarm})
+vtracksel TRACKH TRACKSW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow} 5)
 vtrackw TRACKW TRACKH PULSE(0 {-vdd33} {twarm + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} {nwarm})
 vtrack TRACKS TRACKW PULSE(0 {-vdd33} {tfirst + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} 5)
 rtrack TRACKS TRACK 1k
