@@ -502,3 +502,9 @@ Gear at 1e-5, which takes about 2.5 times as long; the 400 ns fall it replaces r
 there. About one run in a hundred also stopped with a too-small time step, mostly at a SEL or RST edge; with TRACK
 at 5.25 us the tt mismatch sample of seed 4 stopped at the SEL rise of the 500 e- row, and TRACK is at 5.3 us,
 where the five corners and seeds 1 to 10 all run.
+
+Amplifier at its low rail between rows
+--------------------------------------
+With TRACK high while SEL was low, the parked column (about 90 mV above the signal level) drove OUT_A to 0.13 V
+between rows at ff_hot, outside the AZ to SHS window, and AZ brought it back at the next row. TRACK is now low
+whenever SEL is low as well, and OUT_A stays near its auto-zero level between rows.
