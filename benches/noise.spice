@@ -50,6 +50,9 @@ iq 0 SN dc 0 ac 1
 vsnhold SNHOLD 0 {snhold}
 rsnhold SN SNHOLD {rhold} noisy=0
 
+* AZ switch probe, read by az_hold.spice: no current except while it measures
+iazsw OUT_A xch.xamp.inn dc 0
+
 * The amplifier's inputs float in this configuration, held only by the charge that AZ left, which a
 * DC solution can't see. AZ is therefore held just below threshold, at the lowest level that keeps both
 * inputs within 20 mV of VREF and the switch at 100 GOhm or less, found by the bisection that the
@@ -62,6 +65,7 @@ rsnhold SN SNHOLD {rhold} noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
+set azfeedback = out_a
 
 * sense-node level after reset, taken at the readout's SHR instant
 tran 5n 4.8u

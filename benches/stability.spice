@@ -45,6 +45,9 @@ xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL S
 vprobe FB OUTA dc {shift} ac {vinj}
 iprobe 0 FB dc 0 ac {iinj}
 
+* AZ switch probe, read by az_hold.spice: no current except while it measures
+iazsw FB xch.xamp.inn dc 0
+
 * In amplify the inputs float and only the charge left by AZ sets their level, which a DC solution
 * can't see, so AZ is held just below threshold, at the lowest level that keeps both inputs within
 * 20 mV of VREF against junction leakage, and never lower than needed for a 100 GOhm switch (60 times
@@ -56,7 +59,7 @@ iprobe 0 FB dc 0 ac {iinj}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-
+set azfeedback = fb
 .endc
 
 * AZ hold level
@@ -71,7 +74,6 @@ alterparam vinj=1
 alterparam iinj=0
 reset
 op
-let resistance = 1/@m.xch.xamp.xmaz.msky130_fd_pr__nfet_01v8[gds]
 let ratio = resistance*2*pi*1e3*100e-15
 echo az_switch_ohm = $&resistance
 echo az_switch_over_cf_at_1khz = $&ratio

@@ -129,15 +129,29 @@ def contributions(frequency, devices, interval):
     return [(name, power) for power, name in sorted(powers, key=lambda pair: pair[0], reverse=True)]
 
 
-def follower_terms(frequency, devices, parts, follower, interval):
-    """CDS-weighted flicker and channel thermal power of the follower, in V^2."""
-    columns = [column for column in devices if device_name(column) == follower]
+def follower_column(devices, pixel, model):
+    """Device column of the pixel's follower: the one device directly in the pixel instance of the kit model.
+
+    The follower is the pixel's only device of its model (pfet_01v8; the switches are thick-oxide nfets). The
+    schematic names it xsf, an extracted pixel X<n>, so the instance name is not used.
+    """
+    columns = []
+    for column in devices:
+        kind, _, rest = column[len("onoise") + 1:].partition(".")
+        path, _, leaf = rest.rpartition(".")
+        if kind == "m" and leaf == f"m{model}" and path.rpartition(".")[0] == pixel:
+            columns.append(column)
     if len(columns) != 1:
-        raise MeasurementError(f"the device spectra hold {len(columns)} devices named {follower}")
-    terms = parts.get(columns[0], {})
+        raise MeasurementError(f"the device spectra hold {len(columns)} devices of {model} in {pixel}")
+    return columns[0]
+
+
+def follower_terms(frequency, devices, parts, column, interval):
+    """CDS-weighted flicker and channel thermal power of the follower, in V^2."""
+    terms = parts.get(column, {})
     for part in ("1overf", "id"):
         if part not in terms or not np.all(np.isfinite(terms[part])):
-            raise MeasurementError(f"the follower {follower} has no finite {part} spectrum")
+            raise MeasurementError(f"the follower {device_name(column)} has no finite {part} spectrum")
     return (cds_weighted_power(frequency, terms["1overf"], interval),
             cds_weighted_power(frequency, terms["id"], interval))
 
@@ -197,7 +211,8 @@ def figures(run_dir, kelvin, options):
     if abs(unresolved) > UNRESOLVED_SHARE * total:
         raise MeasurementError(f"the devices' spectra leave {100 * unresolved / total:.1f}% of the total power "
                                f"unexplained")
-    flicker, thermal = follower_terms(frequency, devices, parts, options.follower, options.cds_interval)
+    follower = follower_column(devices, options.pixel, options.follower_model)
+    flicker, thermal = follower_terms(frequency, devices, parts, follower, options.cds_interval)
     result["follower_flicker_e"] = math.sqrt(flicker) / charge_gain
     result["follower_thermal_e"] = math.sqrt(thermal) / charge_gain
     result["devices_unresolved_pct"] = 100 * unresolved / total
@@ -222,7 +237,8 @@ def parse(argv):
     parser.add_argument("--feedback-cap", type=positive, default=100e-15, help="F")
     parser.add_argument("--az-to-shr", type=positive, default=1.4e-6, help="s, from AZ falling to SHR falling")
     parser.add_argument("--clamp-gain", type=positive, default=0.78, help="OUT_A to OUT")
-    parser.add_argument("--follower", default="xch.xpix.xsf", help="instance path of the pixel follower")
+    parser.add_argument("--pixel", default="xch.xpix", help="instance path of the selected pixel")
+    parser.add_argument("--follower-model", default="sky130_fd_pr__pfet_01v8", help="kit model of the pixel follower")
     return parser.parse_args(argv)
 
 

@@ -236,6 +236,29 @@ def test_contributors_weighted_as_the_total(tmp_path, capsys):
     assert abs(values["devices_unresolved_pct"]) < 0.01
 
 
+def test_extracted_follower_found_by_model(tmp_path, capsys):
+    # An extracted pixel numbers its devices; the other pixels' followers share the model but not the instance.
+    floor, pole = 50e-9, 700e3
+    frequency = grid(1.0, 1e9)
+    density = single_pole(frequency, floor, pole)
+    write_run(tmp_path, frequency, density)
+    extracted = "onoise.m.xch.xpix.x0.msky130_fd_pr__pfet_01v8"
+    switch = "onoise.m.xch.xpix.x4.msky130_fd_pr__nfet_g5v0d10v5"
+    unselected = "onoise.m.xch.xoff.x0.msky130_fd_pr__pfet_01v8"
+    array = "onoise.m.xch.xarray.x0.msky130_fd_pr__pfet_01v8"
+    write_devices(tmp_path, frequency, density,
+                  shares={extracted: 0.5, SINK: 0.2, LINK: 0.2, switch: 0.04, unselected: 0.03, array: 0.03},
+                  parts={extracted + ".1overf": 0.35, extracted + ".id": 0.15, unselected + ".1overf": 0.03})
+    code, output = run(tmp_path, capsys)
+    assert code == 0, output.err
+
+    total_e = math.sqrt(single_pole_power(floor, pole, T)) / CHARGE_GAIN
+    assert contributors(output.out)[1][0] == "xch.xpix.x0"
+    values = read_values(output.out, ["follower_flicker_e", "follower_thermal_e"])
+    assert values["follower_flicker_e"] == pytest.approx(math.sqrt(0.35) * total_e, rel=0.01)
+    assert values["follower_thermal_e"] == pytest.approx(math.sqrt(0.15) * total_e, rel=0.01)
+
+
 @pytest.mark.parametrize("order", [(FOLLOWER, SINK), (SINK, FOLLOWER)])
 def test_largest_first_in_either_order(tmp_path, capsys, order):
     frequency = grid(1.0, 1e9)
@@ -282,7 +305,10 @@ SPOILED_DEVICES = {
     "garbled": spoil_devices,
     "rows_swapped": lambda text: swap_rows(text, 10, 11),
     "other_grid": lambda text: text.replace("e+00 ", "e-01 ", 1),
-    "no_follower": lambda text: text.replace("xpix.xsf", "xpix.xsg"),
+    "no_follower": lambda text: text.replace("xpix.xsf", "xoff.xsf"),
+    "follower_other_model": lambda text: text.replace("xsf.msky130_fd_pr__pfet_01v8", "xsf.msky130_fd_pr__pfet_01v8_lvt"),
+    "two_followers": lambda text: text.replace("xch.xamp.xmsink1.msky130_fd_pr__nfet_01v8",
+                                               "xch.xpix.xsg.msky130_fd_pr__pfet_01v8"),
     "no_follower_flicker": lambda text: text.replace(".1overf", ".2overf"),
     "negative": negate_follower,
 }
