@@ -204,7 +204,8 @@ CI, with ``signoff sim`` of the readout and stability benches on the schematics:
 high; ff at 105 C with both supplies low; ss at -40 C with resistors and capacitors low; ff at 105 C with them high;
 sf at -40 C low supplies and at 105 C high supplies; fs at -40 C high supplies and at 105 C low supplies. Every
 locked row held at each of them (worst: follower pairs 1.747 V at sf -40 C; readout 254 mV at ss -40 C high
-supplies; phase margin in auto-zero 57.4 deg at ss -40 C with passives low; A0 65.6 dB at fs 105 C). Two own rows
-missed at fs -40 C with high supplies: lag 6.8 e- and the first row after the pause 5.8 e-, against 5 e- each; that
-case is listed in the pending list.
+supplies; phase margin in auto-zero 57.4 deg at ss -40 C with passives low; A0 65.6 dB at fs 105 C). One own row
+missed at fs -40 C with high supplies: lag, 6.8 e- in that run and 12.0 e- in a rerun with the final bench (TRACK
+also low while SEL is low), against 5 e-; the first row after the pause read 5.8 and then 4.2 e-. That case is
+listed in the pending list.
 

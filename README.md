@@ -33,7 +33,8 @@ terminal pairs reached 1.86 V at tt and 1.91 V at ss_cold, over the 1.8 V limit 
 A row is 8.5 us long; times count from SEL rising. RST is high whenever SEL is low, so an idle sense node sits at
 VRST (0.36 V) and drains any overflow. It falls over 0.2 us to -0.2 V at 0.8 us. AZ falls at 3.4 us and SHR at
 4.8 us, which starts the 3 us CDS interval. TRACK opens at 4.9 us and holds the amplifier's input capacitors at
-the column's reset level through the transfer, and closes at 5.3 us. While TX is high the column clamp holds COL
+the column's reset level through the transfer, and closes at 5.3 us; it is also low while SEL is low, so the
+parked column does not drive OUT_A to a rail between rows. While TX is high the column clamp holds COL
 at the dark level, so the transfer pulse neither drives the amplifier to a rail nor leaves the column a large step
 to settle. TX rises at 5.0 us and stays high for 40 ns, then steps to 0.9 V, ramps to -0.1 V over 100 ns and steps
 to its low level of -1.75 V, which holds a packet at 105 C. The step pins the photodiode side of the channel at
