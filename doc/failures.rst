@@ -508,3 +508,13 @@ Amplifier at its low rail between rows
 With TRACK high while SEL was low, the parked column (about 90 mV above the signal level) drove OUT_A to 0.13 V
 between rows at ff_hot, outside the AZ to SHS window, and AZ brought it back at the next row. TRACK is now low
 whenever SEL is low as well, and OUT_A stays near its auto-zero level between rows.
+
+Channel on the extracted blocks
+-------------------------------
+With the pixel, the column source and the column amplifier all extracted, every row held at every corner except
+outa_low at ff_hot: OUT_A's lowest level fell to 0.461 V against 0.479 V on the schematics (limit 0.47 V), its
+dip below rest growing from 33 to 45 mV. The extracted amplifier carries 173 fF of wiring on its summing node, which
+lowers the feedback factor and the closed-loop bandwidth by 8 to 17%, and the channel's own OUT_A and array
+estimates now count part of that wiring twice. The benches were made to run on extracted netlists (the AZ switch
+is measured at its ports, the noise post finds the follower by its kit model), but the channel stays on the
+schematics until its estimates are re-made for the drawn blocks.
