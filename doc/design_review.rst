@@ -24,7 +24,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - breaks follower_pairs at every corner
      - VRST 0.36 V at every corner, chosen from simulation against the pair limit at ss_cold and the lag row;
        the follower is 0.5 um long; unselected rows hold RST high, so no idle gate falls to 0 V.
-     - readout.pair_max_v: worst 1.706 V (ss_cold), 1.583 to 1.609 V over ten mismatch samples at tt. Met.
+     - readout.pair_max_v: worst 1.705 V (ss_cold), 1.589 to 1.612 V over ten mismatch samples at tt. Met.
    * - 2
      - TX's overlap and channel charge lift the sense node by 0.2 to 0.5 V while TX is high, so a long pulse
        lets the column slew past 1.8 V; RST falling pushes a small sense node below 0 V.
@@ -37,27 +37,27 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - breaks column_gain at 500 e-
      - 1 x 1 um MiM, the smallest legal one. With the drawn pixel's wiring (0.6 fF to ground in the channel's
        estimate) the node is about 3.7 fF at tt.
-     - readout.cg_uv_per_e: 34.6 (ss_hot) to 52.1 uV/e- (ff_cold); gain error worst 0.78% (ss_cold). Met.
+     - readout.cg_uv_per_e: 34.6 (ss_hot) to 52.1 uV/e- (ff_cold); gain error worst 0.92% (ss_cold). Met.
    * - 4
      - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and
        A0 falls to about 52 dB.
      - breaks column_gain at ss_cold
      - pfet_01v8_lvt input pair, L 1.5 um; VREF from an lvt diode; lvt folding sinks with about 70 mV over
        Vdsat.
-     - stability.a0_db: worst 70.1 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.78% at
+     - stability.a0_db: worst 70.1 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.92% at
        ss_cold. Met.
    * - 5
      - The gain-error budget did not close: 17/A0 at 57 dB is 2.4% alone, with settling after TX on top.
      - degrades column_gain margin
      - A0 above 64 dB over the output range at every corner; settling after TX held by its own row (case 12).
-     - readout.gain_error_pct: worst 0.78% (ss_cold), 0.26 to 0.54% over ten mismatch samples. Met.
+     - readout.gain_error_pct: worst 0.92% (ss_cold), 0.28 to 0.57% over ten mismatch samples. Met.
    * - 6
      - The column's time constant leaves COL tens of millivolts off when AZ falls, so the first row clips and
        the dark offset depends on the previous frame.
      - breaks readout on the first row
      - RST high from SEL rising to 0.8 us, AZ at 3.4 us; the column clamp parks COL where the pixel puts it
        during reset; 4 uA column current.
-     - readout's warm-up and dark rows; readout.signal_500e_mv worst 253 mV (ss_hot). Met.
+     - readout's warm-up and dark rows; readout.signal_500e_mv worst 252 mV (ss_hot). Met.
    * - 7
      - With 0.3 us between AZ and SHR, most of the frozen auto-zero noise arrives after the clamp and is not
        cancelled; .noise in the amplify configuration cannot see it.
@@ -76,7 +76,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - degrades margin, misleads the gain row
      - gain_error_pct is read at OUT_A against COL; the clamp is now 3.5 pF and the hold 0.1 pF, so k is about
        0.92.
-     - readout.signal_500e_mv: worst 253 mV (ss_hot) at 34.6 uV/e-. Met.
+     - readout.signal_500e_mv: worst 252 mV (ss_hot) at 34.6 uV/e-. Met.
    * - 10
      - The follower noise terms of the plan were about half the real ones.
      - degrades read noise
@@ -91,7 +91,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - the column source stays on, and while SEL is low the column clamp takes its current and holds COL where
        the selected pixel puts it during reset. The readout bench pauses 20 us with 100 nA of array leakage on
        COL after its warm-up rows.
-     - readout.first_row_error_e against a steady dark row: worst 0.75 e- (ss_cold). Met.
+     - readout.first_row_error_e against a steady dark row: worst 0.40 e- (ff_cold). Met.
    * - 12
      - While TX is high the sense node rises 0.38 V, COL follows by 0.165 V and drives OUT_A to its low rail;
        OUT_A still moves 6.5 mV in the last 0.2 us before SHS.
@@ -99,7 +99,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - an input hold switch (TRACK) between COL and the input capacitors, open from just after SHR (4.9 us)
        until TX is low (5.3 us); a clamp that holds COL at the dark level while TX is high; 4 uA column
        current.
-     - own rows: readout.settle_mv worst 0.96 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.479 V
+     - own rows: readout.settle_mv worst 0.98 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.479 V
        (ff_hot) against 0.47 V, the level below which the stability bench finds A0 under 64 dB. Met.
    * - 13
      - At 105 C the off TX (gate 0 V, photodiode at 0.1 V) passes tens of electrons a microsecond into the
@@ -114,14 +114,14 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - breaks first_row_dark, column_gain at ff_hot, image lag
      - the bench photodiode supplies the gate's overlap charge apart from its store, fitted at each corner by
        AC runs in the readout bench, so only the channel's current fills or empties it.
-     - readout.first_row_error_e worst 0.75 e- (own row first_row_dark, met); readout.lag_e, see case 25.
+     - readout.first_row_error_e worst 0.40 e- (own row first_row_dark, met); readout.lag_e, see case 25.
    * - 15
      - The readout takes the first row after the pause as its dark reference, so its conversion gain inherits
        that row's error.
      - conversion_gain wrong at hot corners
      - every row is taken against the steady dark row.
-     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 42.5/42.5 (tt), 34.9/34.7 (ss_cold),
-       34.6/34.6 (ss_hot), 52.1/52.2 (ff_cold), 51.9/51.8 uV/e- (ff_hot). Met.
+     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 42.5/42.5 (tt), 34.8/34.3 (ss_cold),
+       34.6/34.6 (ss_hot), 52.1/52.2 (ff_cold), 51.8/51.8 uV/e- (ff_hot). Met.
    * - 16
      - The noise bench leaves the sense node at 0.07 to 0.14 V instead of its reset level.
      - noise estimate at the wrong operating point
@@ -142,7 +142,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - readout at risk once extracted
      - clamp ratio k raised from 0.78 to 0.92; the drawn pixel's sense-node wiring (0.71 fF) is in the
        channel's estimate.
-     - readout.signal_500e_mv: worst 253 mV (ss_hot), 11% over 228 mV with the drawn wiring. Met. The channel
+     - readout.signal_500e_mv: worst 252 mV (ss_hot), 11% over 228 mV with the drawn wiring. Met. The channel
        on the extracted blocks is still pending.
    * - 19
      - No locked corner is fast and hot.
@@ -155,7 +155,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - breaks follower_pairs in ordinary scenes
      - RST stays high in unselected rows, so every idle sense node sits at VRST and drains the overflow.
      - the readout's unselected pixel carries 1 nA of overflow into its sense node; readout.pair_max_v worst
-       1.706 V (ss_cold). Met.
+       1.705 V (ss_cold). Met.
    * - 21
      - A lower TX high level, slower edges or a wider loop cannot keep OUT_A linear: COL may move only 9 to 19
        mV while the amplifier's input is connected.
@@ -176,7 +176,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - speed from the column current (4 uA) and the clamp, not from the follower's length; L stays 0.5 um.
      - at L 1.45 um (the optimum of the 1/f equation) the channel gave 2.77 e- at tt against 2.43 e- at 0.5 um
        in the same run, settle_mv 16.6 mV at tt and follower pairs of 1.91 V at ss_cold (Design failures).
-       settle_mv at 0.5 um: worst 0.96 mV.
+       settle_mv at 0.5 um: worst 0.98 mV.
    * - 24
      - A park clamp one gate-source voltage of an L 1.25 um device above ground tracks the dark level only at
        tt.
@@ -192,11 +192,11 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - a shaped TX fall: 40 ns high, a step to 0.9 V, a 100 ns ramp to -0.1 V and a step to -1.75 V, so the
        channel's charge drains to the sense node near the gate's threshold at every corner; VRST 0.36 V and
        RST low -0.2 V for room above the pinned level.
-     - own row: readout.lag_e 2.92 (ss_hot) to 3.41 e- (ff_hot) against 5 e-. Met. At the crossed corner
-       fs_cold (outside the lock) it reads 6.8 e-, listed as open.
+     - own row: readout.lag_e 1.67 (ss_cold) to 3.57 e- (ff_cold) against 5 e-. Met. At the crossed corner fs,
+       -40 C, high supplies (outside the lock) it reads 12.0 e-, listed as open.
 
 Checked by the reviews and found to close: power (53.7 uW at tt against 60), phase margin in both configurations
-(worst 90.7 deg in amplify and 62.8 deg in auto-zero, both at ss_cold), MIM area, the order of the SEL edges,
+(worst 90.6 deg in amplify and 62.8 deg in auto-zero, both at ss_cold), MIM area, the order of the SEL edges,
 and CI time.
 
 The crossings that the specification's ranges allow outside the locked corners were run once on 2026-12-20, outside

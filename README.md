@@ -92,19 +92,19 @@ terms added.
 | read_noise (estimate) | at most 5 e- rms | 3.44 e- | ss_hot | schematic, drawn sense-node wiring as an estimate | met on the schematic; the extracted channel is pending |
 | read_noise_stretch (estimate) | at most 2 e- rms | 2.74 e- | tt | schematic | missed (stretch, gates nothing) |
 | conversion_gain | at least 30 uV/e- | 34.6 uV/e- | ss_hot | schematic, drawn sense-node wiring as an estimate | met on the schematic; the extracted channel is pending |
-| follower_pairs | at most 1.8 V | 1.71 V | ss_cold | schematic | met |
+| follower_pairs | at most 1.8 V | 1.70 V | ss_cold | schematic | met |
 | follower_pairs_mismatch | at most 1.8 V | 1.61 V | tt, 10 samples | schematic | met |
-| column_gain | at most 5% | 0.78% | ss_cold | schematic | met |
-| column_gain_mismatch | at most 5% | 0.54% | tt, 10 samples | schematic | met |
-| phase_margin_amplify | at least 55 deg | 90.7 deg | ss_cold | schematic | met |
+| column_gain | at most 5% | 0.92% | ss_cold | schematic | met |
+| column_gain_mismatch | at most 5% | 0.57% | tt, 10 samples | schematic | met |
+| phase_margin_amplify | at least 55 deg | 90.6 deg | ss_cold | schematic | met |
 | phase_margin_autozero | at least 55 deg | 62.8 deg | ss_cold | schematic | met |
 | power | at most 60 uW | 53.7 uW | tt | schematic | met |
 | model_conversion_gain | at most 5% | none | | model | pending: the model is not built yet |
 | readout_typical | at least 228 mV | 311 mV | tt | schematic | met |
-| readout | at least 228 mV | 253 mV | ss_hot | schematic | met |
-| first_row_dark (own row) | within 5 e- | 0.75 e- | ss_cold | schematic | met |
-| lag (own row) | within 5 e- | 3.41 e- | ff_hot | schematic | met |
-| settle (own row) | at most 2 mV | 0.96 mV | ss_hot | schematic | met |
+| readout | at least 228 mV | 252 mV | ss_hot | schematic | met |
+| first_row_dark (own row) | within 5 e- | 0.40 e- | ff_cold | schematic | met |
+| lag (own row) | within 5 e- | 3.57 e- | ff_cold | schematic | met |
+| settle (own row) | at most 2 mV | 0.98 mV | ss_hot | schematic | met |
 | outa_low (own row) | at least 0.47 V | 0.479 V | ff_hot | schematic | met |
 | retention (own row) | within 1 e- | 0.70 e- | ss_hot | schematic | met |
 
@@ -113,11 +113,11 @@ charge gain divided by 16, same run:
 
 | corner | readout cg_uv_per_e | noise charge_gain_uv_per_e / 16 |
 |---|---|---|
-| tt | 42.52 | 42.53 |
-| ss_cold | 34.86 | 34.68 |
-| ss_hot | 34.64 | 34.63 |
-| ff_cold | 52.15 | 52.21 |
-| ff_hot | 51.87 | 51.83 |
+| tt | 42.53 | 42.53 |
+| ss_cold | 34.83 | 34.28 |
+| ss_hot | 34.61 | 34.63 |
+| ff_cold | 52.13 | 52.21 |
+| ff_hot | 51.83 | 51.83 |
 
 Each drawn block's own row, on its extracted layout, in the sign-off runs of 2026-12-20 (`signoff run
 signoff/pixel.toml`, `colamp.toml`, `colsrc.toml`), DRC clean in Magic and KLayout and LVS matched:
