@@ -47,8 +47,8 @@ def read_log(path, names):
     return read_values(read_text(path), names)
 
 
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames; a repeated name is a complex vector."""
+def read_table(path):
+    """Header and rows of a wrdata file written with wr_singlescale and wr_vecnames; values may be nan."""
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     if len(lines) < 2:
         raise MeasurementError(f"{path} holds no data")
@@ -61,6 +61,12 @@ def read_wrdata(path):
         raise MeasurementError(f"{path} has a line that is not numbers") from None
     if table.ndim != 2 or table.shape[1] != len(header):
         raise MeasurementError(f"{path}: rows do not match the header {header}")
+    return header, table
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames; a repeated name is a complex vector."""
+    header, table = read_table(path)
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path} holds a value that is not finite")
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hespix.ngspice import MeasurementError, read_log, read_text, read_wrdata
+from hespix.ngspice import MeasurementError, read_log, read_table, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -78,16 +78,9 @@ def read_device_spectra(path):
     onoise_<device>_thermal and the like) are further columns whose name extends a device's by '.' or '_'.
     Returns the frequency, {device column: density} and {device column: {part: density}}. A density may be nan.
     """
-    lines = [line for line in read_text(path).splitlines() if line.strip()]
-    if len(lines) < FEWEST_POINTS + 1:
+    header, table = read_table(path)
+    if len(table) < FEWEST_POINTS:
         raise MeasurementError(f"{path} holds fewer than {FEWEST_POINTS} points")
-    header = lines[0].split()
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise MeasurementError(f"{path} has a line that is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise MeasurementError(f"{path}: rows do not match its header of {len(header)} names")
     if header[0] != "frequency":
         raise MeasurementError(f"{path} does not start with a frequency column")
 
