@@ -24,8 +24,10 @@
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}
-* the amplifier's input is held from just after SHR until TX has reached its low level
-.param trackoff=4.9u trackon=5.3u
+* The amplifier's input is held from just after SHR until 0.3 us after TX has reached its low level. The clamp
+* lets go of COL while the TX ramp still lifts the sense node, so COL overshoots and is still 10 mV high at
+* 5.3 us (ff_hot, extracted blocks); at 5.5 us it is within 3 mV.
+.param trackoff=4.9u trackon=5.5u
 
 * supplies and bias ramp up together
 vdd18 VDD18 0 PWL(0 0 1u {vdd})

@@ -18,19 +18,20 @@ xamp COL OUT_A FB AZ TRACK VREF VBP VBPC VBN VBNC VDD18 VSS colamp
 xcds OUT_A OUT SHR SHS VCLAMP VDD18 VSS cds
 xbias IBIAS VREF VCLAMP ICOL VBP VBPC VBN VBNC VDD18 VSS bias
 
-* estimated wire and array loads: these are parasitics, not devices, so they stay plain capacitors
-* column line: the unselected pixels' junctions and overlaps plus about 5 mm of met1
-ccol COL VSS 2.5p
+* Estimated loads of what is not drawn. They are parasitics, not devices, so they stay plain capacitors.
+* The drawn blocks bring their own wiring from extraction, the pixel's into every one of the 1021 array copies.
+* column line: about 5 mm of met1 across the array, 2.5 pF less the 0.47 pF that the array's drawn pixels
+* already put on COL (0.46 fF each)
+ccol COL VSS 2.0p
 * the unselected pixels' photodiode sides
 coffpd OFF_PD VSS 0.1f
 carraypd ARRAY_PD VSS 0.1f
-* sense-node wiring of the drawn pixel: 0.71 fF extracted, less the 0.10 fF to COL, which follows SN
-csn SN VSS 0.6f
-* amplifier output and CDS wiring across the column pitch
-couta OUT_A VSS 20f
+* wiring between blocks across the column pitch: amplifier to CDS, CDS to the ADC, bias to the column source
+* and to the amplifier
+couta OUT_A VSS 10f
 cout OUT VSS 15f
-cicol ICOL VSS 30f
-cvref VREF VSS 20f
+cicol ICOL VSS 20f
+cvref VREF VSS 10f
 .ends hespix_core
 
 .subckt hespix VDD33 VDD18 VSS IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL SN OUT_A SN_OFF

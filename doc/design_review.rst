@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading before any circuit existed, the first whole channel was reviewed on its own runs
 (cases 12 to 20), and the repair plan was reviewed by reading (cases 21 to 25). Each finding below has the case
 that failed, its severity, the fix or the reason for none, and the run that now covers it with the figure that
-run gave. Every figure is from the schematics (the drawn sense-node wiring enters as an estimate), in the sign-off
-run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, unless the row says otherwise.
+run gave. Every figure is from the sign-off run of 2026-12-20 (``signoff run signoff/hespix.toml``) with the
+pixel, the column source and the column amplifier extracted from their layouts and the CDS stage and the bias as
+schematics, at the corner named, unless the row says otherwise.
 "Worst" means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 .. list-table::
@@ -24,64 +25,64 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - breaks follower_pairs at every corner
      - VRST 0.36 V at every corner, chosen from simulation against the pair limit at ss_cold and the lag row;
        the follower is 0.5 um long; unselected rows hold RST high, so no idle gate falls to 0 V.
-     - readout.pair_max_v: worst 1.705 V (ss_cold), 1.589 to 1.612 V over ten mismatch samples at tt. Met.
+     - readout.pair_max_v: worst 1.706 V (ss_cold), 1.562 to 1.598 V over ten mismatch samples at tt. Met.
    * - 2
      - TX's overlap and channel charge lift the sense node by 0.2 to 0.5 V while TX is high, so a long pulse
        lets the column slew past 1.8 V; RST falling pushes a small sense node below 0 V.
      - breaks follower_pairs; sense-node junction leaks at 105 C
      - explicit MiM sense-node capacitor; the column clamp holds COL at the dark level while TX is high; RST
        falls over 0.2 us.
-     - readout.pair_max_v as above; readout.sn_min_v: lowest 0.249 V (ff_cold). Met.
+     - readout.pair_max_v as above; readout.sn_min_v: lowest 0.240 V (ff_cold). Met.
    * - 3
      - Without an explicit capacitor the sense node is about 1 fF and 500 e- drive OUT_A past its limit.
      - breaks column_gain at 500 e-
-     - 1 x 1 um MiM, the smallest legal one. With the drawn pixel's wiring (0.6 fF to ground in the channel's
-       estimate) the node is about 3.7 fF at tt.
-     - readout.cg_uv_per_e: 34.6 (ss_hot) to 52.1 uV/e- (ff_cold); gain error worst 0.92% (ss_cold). Met.
+     - 1 x 1 um MiM, the smallest legal one, painted in the drawn pixel; with its wiring the extracted node is
+       3.82 fF at tt.
+     - readout.cg_uv_per_e: 33.7 (ss_hot) to 50.2 uV/e- (ff_cold); gain error worst 0.72% (ss_cold). Met.
    * - 4
      - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and
        A0 falls to about 52 dB.
      - breaks column_gain at ss_cold
      - pfet_01v8_lvt input pair, L 1.5 um; VREF from an lvt diode; lvt folding sinks with about 70 mV over
        Vdsat.
-     - stability.a0_db: worst 70.1 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.92% at
+     - stability.a0_db: worst 70.7 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.72% at
        ss_cold. Met.
    * - 5
      - The gain-error budget did not close: 17/A0 at 57 dB is 2.4% alone, with settling after TX on top.
      - degrades column_gain margin
      - A0 above 64 dB over the output range at every corner; settling after TX held by its own row (case 12).
-     - readout.gain_error_pct: worst 0.92% (ss_cold), 0.28 to 0.57% over ten mismatch samples. Met.
+     - readout.gain_error_pct: worst 0.72% (ss_cold), 0.04 to 0.17% over ten mismatch samples. Met.
    * - 6
      - The column's time constant leaves COL tens of millivolts off when AZ falls, so the first row clips and
        the dark offset depends on the previous frame.
      - breaks readout on the first row
      - RST high from SEL rising to 0.8 us, AZ at 3.4 us; the column clamp parks COL where the pixel puts it
        during reset; 4 uA column current.
-     - readout's warm-up and dark rows; readout.signal_500e_mv worst 252 mV (ss_hot). Met.
+     - readout's warm-up and dark rows; readout.signal_500e_mv worst 246 mV (ss_hot). Met.
    * - 7
      - With 0.3 us between AZ and SHR, most of the frozen auto-zero noise arrives after the clamp and is not
        cancelled; .noise in the amplify configuration cannot see it.
      - degrades read noise
      - SHR 1.4 us after AZ; the unsettled part is added to the noise estimate.
-     - noise.az_residue_e: 0.03 e- at tt, 0.10 e- at ss_hot. Met.
+     - noise.az_residue_e: 0.05 e- at tt, 0.14 e- at ss_hot. Met.
    * - 8
      - A transmission gate of standard devices does not conduct between about 0.7 and 1.1 V at ss_cold, so the
        hold node charges with a 4 us time constant.
      - breaks readout at ss_cold
      - transmission gates of lvt devices, 1 um wide, sized at ss_cold.
-     - readout.signal_500e_mv: 254 mV at ss_cold. Met.
+     - readout.signal_500e_mv: 248 mV at ss_cold. Met.
    * - 9
      - The clamp divides the signal by k, about 0.78, so a gain read at OUT is 14% low and the 228 mV row
        needs 36.5 uV/e-.
      - degrades margin, misleads the gain row
      - gain_error_pct is read at OUT_A against COL; the clamp is now 3.5 pF and the hold 0.1 pF, so k is about
        0.92.
-     - readout.signal_500e_mv: worst 252 mV (ss_hot) at 34.6 uV/e-. Met.
+     - readout.signal_500e_mv: worst 246 mV (ss_hot) at 33.7 uV/e-. Met.
    * - 10
      - The follower noise terms of the plan were about half the real ones.
      - degrades read noise
      - noise budget restated; the noise bench prints each term and the five largest contributors.
-     - noise.read_noise_e, an estimate: 2.74 e- at tt, worst 3.44 e- (ss_hot). Met against 5 e-; the stretch
+     - noise.read_noise_e, an estimate: 2.79 e- at tt, worst 3.47 e- (ss_hot). Met against 5 e-; the stretch
        goal of 2 e- is missed (case 17).
    * - 11
      - During a long exposure SEL stays low and leakage can discharge COL towards 0 V; at the next SEL the
@@ -91,15 +92,15 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - the column source stays on, and while SEL is low the column clamp takes its current and holds COL where
        the selected pixel puts it during reset. The readout bench pauses 20 us with 100 nA of array leakage on
        COL after its warm-up rows.
-     - readout.first_row_error_e against a steady dark row: worst 0.40 e- (ff_cold). Met.
+     - readout.first_row_error_e against a steady dark row: worst 1.63 e- (ss_hot). Met.
    * - 12
      - While TX is high the sense node rises 0.38 V, COL follows by 0.165 V and drives OUT_A to its low rail;
        OUT_A still moves 6.5 mV in the last 0.2 us before SHS.
      - breaks column_gain (settled within the CDS interval) and readout
      - an input hold switch (TRACK) between COL and the input capacitors, open from just after SHR (4.9 us)
-       until TX is low (5.3 us); a clamp that holds COL at the dark level while TX is high; 4 uA column
-       current.
-     - own rows: readout.settle_mv worst 0.98 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.479 V
+       until COL is back from the clamp's release (5.5 us); a clamp that holds COL at the dark level while TX
+       is high; 4 uA column current.
+     - own rows: readout.settle_mv worst 1.56 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.487 V
        (ff_hot) against 0.47 V, the level below which the stability bench finds A0 under 64 dB. Met.
    * - 13
      - At 105 C the off TX (gate 0 V, photodiode at 0.1 V) passes tens of electrons a microsecond into the
@@ -108,20 +109,20 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - TX low level -1.75 V; RST low -0.2 V, because its off current at 0 V also moved the sense node at
        ff_hot.
      - own row: readout.retention_loss_e, a 500 e- packet held from just after one row's transfer to the next:
-       worst 0.70 e- (ss_hot) against 1 e-. Met.
+       worst 0.83 e- (ff_hot) against 1 e-. Met.
    * - 14
      - The bench photodiode counts the TX overlap displacement (650 to 1030 e-) as stored electrons.
      - breaks first_row_dark, column_gain at ff_hot, image lag
      - the bench photodiode supplies the gate's overlap charge apart from its store, fitted at each corner by
        AC runs in the readout bench, so only the channel's current fills or empties it.
-     - readout.first_row_error_e worst 0.40 e- (own row first_row_dark, met); readout.lag_e, see case 25.
+     - readout.first_row_error_e worst 1.63 e- (own row first_row_dark, met); readout.lag_e, see case 25.
    * - 15
      - The readout takes the first row after the pause as its dark reference, so its conversion gain inherits
        that row's error.
      - conversion_gain wrong at hot corners
      - every row is taken against the steady dark row.
-     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 42.5/42.5 (tt), 34.8/34.3 (ss_cold),
-       34.6/34.6 (ss_hot), 52.1/52.2 (ff_cold), 51.8/51.8 uV/e- (ff_hot). Met.
+     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 41.2/41.4 (tt), 34.0/33.7 (ss_cold),
+       33.7/33.9 (ss_hot), 50.2/50.5 (ff_cold), 49.8/50.2 uV/e- (ff_hot). Met.
    * - 16
      - The noise bench leaves the sense node at 0.07 to 0.14 V instead of its reset level.
      - noise estimate at the wrong operating point
@@ -133,17 +134,18 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - misses read_noise_stretch
      - column-source gate sampled while SEL is low and held through the row, so the reference chain's noise
        cancels in CDS; lvt folding sinks at lower gm. The follower alone now gives 2.38 e- at tt (flicker
-       2.20, thermal 0.90), so the stretch is out of reach with this sense node.
-     - noise contributors at tt: follower 2.38 e-, the two folding sinks 0.65 and 0.64, input device 0.49,
-       column cascode 0.47; read_noise_stretch 2.74 e-, missed (stretch, gates nothing).
+       2.20, thermal 0.90, on the schematics), so the stretch is out of reach with this sense node.
+     - noise contributors at tt: follower 2.41 e- (flicker 2.24, thermal 0.89), then single fingers of the
+       amplifier at 0.26 e- and less (the extracted netlist lists each finger as a device);
+       read_noise_stretch 2.79 e-, missed (stretch, gates nothing).
    * - 18
      - readout has 5% margin at ss_cold, and each 0.1 fF of drawn sense node costs about 3% of conversion
        gain.
      - readout at risk once extracted
      - clamp ratio k raised from 0.78 to 0.92; the drawn pixel's sense-node wiring (0.71 fF) is in the
        channel's estimate.
-     - readout.signal_500e_mv: worst 252 mV (ss_hot), 11% over 228 mV with the drawn wiring. Met. The channel
-       on the extracted blocks is still pending.
+     - readout.signal_500e_mv: 252 mV (ss_hot), 11% over 228 mV, on the schematics with the drawn wiring as an
+       estimate; on the extracted blocks worst 246 mV (ss_hot), 8% over. Met.
    * - 19
      - No locked corner is fast and hot.
      - corners incomplete
@@ -155,7 +157,7 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - breaks follower_pairs in ordinary scenes
      - RST stays high in unselected rows, so every idle sense node sits at VRST and drains the overflow.
      - the readout's unselected pixel carries 1 nA of overflow into its sense node; readout.pair_max_v worst
-       1.705 V (ss_cold). Met.
+       1.706 V (ss_cold). Met.
    * - 21
      - A lower TX high level, slower edges or a wider loop cannot keep OUT_A linear: COL may move only 9 to 19
        mV while the amplifier's input is connected.
@@ -174,9 +176,9 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
        mV with the follower at its 1/f optimum.
      - settle row against the specified follower length
      - speed from the column current (4 uA) and the clamp, not from the follower's length; L stays 0.5 um.
-     - at L 1.45 um (the optimum of the 1/f equation) the channel gave 2.77 e- at tt against 2.43 e- at 0.5 um
-       in the same run, settle_mv 16.6 mV at tt and follower pairs of 1.91 V at ss_cold (Design failures).
-       settle_mv at 0.5 um: worst 0.98 mV.
+     - at L 1.45 um (the optimum of the 1/f equation) the channel on the schematics gave 2.77 e- at tt against
+       2.43 e- at 0.5 um in the same run, settle_mv 16.6 mV at tt and follower pairs of 1.91 V at ss_cold (Design failures).
+       settle_mv at 0.5 um: worst 1.56 mV.
    * - 24
      - A park clamp one gate-source voltage of an L 1.25 um device above ground tracks the dark level only at
        tt.
@@ -192,20 +194,21 @@ run of 2026-12-20 (``signoff run signoff/hespix.toml``), at the corner named, un
      - a shaped TX fall: 40 ns high, a step to 0.9 V, a 100 ns ramp to -0.1 V and a step to -1.75 V, so the
        channel's charge drains to the sense node near the gate's threshold at every corner; VRST 0.36 V and
        RST low -0.2 V for room above the pinned level.
-     - own row: readout.lag_e 1.67 (ss_cold) to 3.57 e- (ff_cold) against 5 e-. Met. At the crossed corner fs,
+     - own row: readout.lag_e 2.50 (ss_cold) to 4.39 e- (ss_hot) against 5 e-. Met. At the crossed corner fs,
        -40 C, high supplies (outside the lock) it reads 12.0 e-, listed as open.
 
-Checked by the reviews and found to close: power (53.7 uW at tt against 60), phase margin in both configurations
-(worst 90.6 deg in amplify and 62.8 deg in auto-zero, both at ss_cold), MIM area, the order of the SEL edges,
+Checked by the reviews and found to close: power (53.8 uW at tt against 60), phase margin in both configurations
+(worst 91.6 deg in amplify and 63.3 deg in auto-zero, both at ss_cold), MIM area, the order of the SEL edges,
 and CI time.
 
 The crossings that the specification's ranges allow outside the locked corners were run once on 2026-12-20, outside
-CI, with ``signoff sim`` of the readout and stability benches on the schematics: ss at -40 C with both supplies
-high; ff at 105 C with both supplies low; ss at -40 C with resistors and capacitors low; ff at 105 C with them high;
-sf at -40 C low supplies and at 105 C high supplies; fs at -40 C high supplies and at 105 C low supplies. Every
-locked row held at each of them (worst: follower pairs 1.747 V at sf -40 C; readout 254 mV at ss -40 C high
-supplies; phase margin in auto-zero 57.4 deg at ss -40 C with passives low; A0 65.6 dB at fs 105 C). One own row
-missed at fs -40 C with high supplies: lag, 6.8 e- in that run and 12.0 e- in a rerun with the final bench (TRACK
-also low while SEL is low), against 5 e-; the first row after the pause read 5.8 and then 4.2 e-. That case is
-listed in the pending list.
+CI, with ``signoff sim`` of the readout and stability benches on the schematics, with TRACK still closing at 5.3
+us: ss at -40 C with both supplies high; ff at 105 C with both supplies low; ss at -40 C with resistors and
+capacitors low; ff at 105 C with them high; sf at -40 C low supplies and at 105 C high supplies; fs at -40 C high
+supplies and at 105 C low supplies. Every locked row held at each of them (worst: follower pairs 1.747 V at sf -40
+C; readout 254 mV at ss -40 C high supplies; phase margin in auto-zero 57.4 deg at ss -40 C with passives low; A0
+65.6 dB at fs 105 C). One own row missed at fs -40 C with high supplies: lag, 6.8 e- in that run and 12.0 e- in a
+rerun with the final bench (TRACK also low while SEL is low), against 5 e-; the first row after the pause read 5.8
+and then 4.2 e-. With the blocks extracted and TRACK closing at 5.5 us, a readout run at that crossing gave 5.11 e-
+of lag (first row -1.33 e-, every locked row held). That case is listed in the pending list.
 

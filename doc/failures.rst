@@ -513,8 +513,15 @@ Channel on the extracted blocks
 -------------------------------
 With the pixel, the column source and the column amplifier all extracted, every row held at every corner except
 outa_low at ff_hot: OUT_A's lowest level fell to 0.461 V against 0.479 V on the schematics (limit 0.47 V), its
-dip below rest growing from 33 to 45 mV. The extracted amplifier carries 173 fF of wiring on its summing node, which
-lowers the feedback factor and the closed-loop bandwidth by 8 to 17%, and the channel's own OUT_A and array
-estimates now count part of that wiring twice. The benches were made to run on extracted netlists (the AZ switch
-is measured at its ports, the noise post finds the follower by its kit model), but the channel stays on the
-schematics until its estimates are re-made for the drawn blocks.
+dip below rest growing from 33 to 45 mV. The extracted amplifier carries 173 fF of wiring on its summing node
+(108 fF of it to CIN), which lowers the feedback factor and the closed-loop bandwidth by 8 to 17%, and the channel's
+own OUT_A and array estimates counted part of that wiring twice.
+
+Waveforms of the dark row at ff_hot showed the cause. The clamp lets go of COL as TX ramps through its threshold,
+while the TX ramp still holds the sense node about 80 mV above its level, so COL overshoots by 18 mV and is
+still 10 mV high when TRACK closed at 5.3 us. The column then settles with the follower's gm against the column
+and the input capacitors, and OUT_A follows it 16 times over with the loop's lag. TRACK now closes at 5.5 us,
+when COL is within 3 mV, and the channel's estimates were re-made for the drawn blocks: COL keeps 2.0 pF of
+line (2.5 pF less the 0.47 pF that the array's drawn pixels put on it), OUT_A keeps 10 fF of wiring to the CDS
+stage, and the sense-node estimate is gone. outa_low at ff_hot is then 0.487 V; the later close costs settling
+time, and settle_mv at ss_hot went from 0.98 to 1.56 mV (limit 2 mV).
