@@ -2,94 +2,16 @@
 .include ../cells/hespix.spice
 .include ppd.spice
 
-.param vdd=1.8 vdd33=3.3 vrst=0.36 txlow=-1.75 rstlow=-0.2 azhold=0 snhold=0 rhold=1e18
-
-* supplies and references
-vdd18 VDD18 0 {vdd}
-vdd33 VDD33 0 {vdd33}
-ibias IBIAS 0 1u
-vrsts VRSTS 0 {vrst}
-rrst VRSTS VRST 1k
-vtxls TXLS 0 {txlow}
-rtxl TXLS TXL 1k
-
-* pins held in the amplify configuration of the CDS interval: SEL and TRACK high, AZ and SHR open, SHS closed
-* RST and AZ fall as in the readout's row in the transient that finds the sense node's reset level.
-vsel SELS 0 {vdd33}
-vrstg RSTS 0 dc {rstlow} pwl(0 {vdd33} 0.6u {vdd33} 0.8u {rstlow})
-vtx TXS 0 {txlow}
-vtrack TRACKS 0 {vdd33}
-rtrack TRACKS TRACK 1k
-vazs AZS 0 dc {azhold} pwl(0 {vdd} 3.4u {vdd} 3.42u 0)
-vshr SHRS 0 0
-vshs SHSS 0 {vdd}
-rsel SELS SEL 1k
-rrstg RSTS RST 1k
-rtx TXS TX 1k
-raz AZS AZ 1k
-rshr SHRS SHR 1k
-rshs SHSS SHS 1k
-
-* empty photodiode
-xppd PD PPDQ ppd
-vq PPDQ 0 0
-
-* ADC sampling capacitor
-xadc OUT 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-xch VDD33 VDD18 0 IBIAS VRST TXL PD RST TX SEL TRACK AZ SHR SHS OUT VCLAMP COL SN OUT_A OUT_A SN_OFF hespix_core
-
-* charge into the sense node, for the charge gain
-iq 0 SN dc 0 ac 1
-
-* sense node held at its level after reset
-* With only the off RST and TX gates on it, the sense node settles wherever their leakage puts it (0.04 V
-* at tt), not at the 0.13 to 0.17 V that the readout's sense node holds after RST falls. A noiseless resistor
-* holds it at the level found by the transient below. At 100 GOhm its pole lies near 450 Hz, where the
-* CDS weight is below 1e-4; it is held open (1e18) during that transient.
-vsnhold SNHOLD 0 {snhold}
-rsnhold SN SNHOLD {rhold} noisy=0
-
-* AZ switch probe, read by az_hold.spice: no current except while it measures
-iazsw OUT_A xch.xamp.inn dc 0
-
-* The amplifier's inputs float in this configuration, held only by the charge that AZ left, which a
-* DC solution can't see. AZ is therefore held just below threshold, at the lowest level that keeps both
-* inputs within 20 mV of VREF and the switch at 100 GOhm or less, found by the bisection that the
-* stability bench shares. The subthreshold switches then add their own noise, so the estimate errs high.
-* The column source's held gate floats too; the junction of its open switch, whose well sits on ICOL,
-* gives it ICOL's level, as sampling does in the row. gmin is lowered so that it does not pull the
-* floating nodes.
-.options gmin=1e-15
+.param vdd=1.8 vdd33=3.3
+.include amplify.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 set azfeedback = out_a
-
-* sense-node level after reset, taken at the readout's SHR instant
-tran 5n 4.8u
-meas tran sn_reset_v find v(sn) at=4.8u
-set snreset = "$&sn_reset_v"
-alterparam snhold = $snreset
-alterparam rhold = 1e11
-reset
-* the loops' counters must live where every later plot sees them
-setplot const
-
-* The resistor's source is raised by the leakage drop across it, about 40 mV at ff_hot. The leakage
-* grows with the level, so a few passes are needed.
-let hold = $snreset
-let count = 0
-while count < 6
-  op
-  let hold = hold + $snreset - v(sn)
-  set hold = "$&hold"
-  alter vsnhold dc = $hold
-  let count = count + 1
-end
-
 .endc
+
+.include reset_hold.spice
 
 * AZ hold level
 .include az_hold.spice

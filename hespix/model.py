@@ -1,0 +1,167 @@
+"""The hespix model: conversion gain, follower noise, noise budget and the follower's width and length.
+
+Equations are those of "Noise Reduction Techniques and Scaling Effects towards Photon Counting CMOS Image
+Sensors" (Section 3 and 3.1 to 3.2), written for a follower whose n-well sits on its source, so its gain A
+stands where that paper has 1/n, and for one correlated double sample (M = 1).
+"""
+
+import math
+
+import numpy as np
+from scipy import integrate
+from scipy.interpolate import RegularGridInterpolator
+
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+
+class ModelError(ValueError):
+    """Model parameters that are missing, not finite or out of their physical range."""
+
+
+def positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} = {value:g} is not positive")
+    return value
+
+
+def sense_node_capacitance(fixed, moving, follower_gain):
+    """C_SN = C_fixed + (1 - A) C_moving, after Equation 2.
+
+    C_fixed holds everything on the sense node that stays put when COL moves (the MiM, the junctions, the
+    RST and TX overlaps, the follower's gate-drain overlap and the wiring to fixed nets). C_moving is what
+    joins the sense node to COL (the follower's gate-source and gate-well capacitance and the wiring beside
+    COL), which COL bootstraps by the follower gain A.
+    """
+    positive("fixed capacitance", fixed)
+    if not (math.isfinite(moving) and moving >= 0):
+        raise ModelError(f"moving capacitance = {moving:g} is negative")
+    if not 0 < follower_gain <= 1:
+        raise ModelError(f"follower gain {follower_gain:g} is not between 0 and 1")
+    return fixed + (1 - follower_gain) * moving
+
+
+def conversion_gain(follower_gain, sense_capacitance):
+    """A q / C_SN in V/e-: Equation 2 with A for 1/n."""
+    return follower_gain * ELECTRON / positive("sense-node capacitance", sense_capacitance)
+
+
+def gate_capacitances(extrinsic, oxide, width, length):
+    """Gate-drain C_e W and gate-source C_e W + 2/3 C_ox W L of a follower in saturation (Section 3)."""
+    return extrinsic * width, extrinsic * width + 2 / 3 * oxide * width * length
+
+
+def fit_gate_capacitance(widths, lengths, gate_drain, gate_source):
+    """C_e (F/m) and C_ox (F/m^2) from the gate capacitances of followers of several sizes.
+
+    In saturation the gate-drain capacitance is the overlap alone, C_e W. C_ox then follows from
+    C_gs - C_e W = 2/3 C_ox W L, fitted with each size weighed by its own capacitance.
+    """
+    widths, lengths, gate_drain, gate_source = (np.asarray(values, dtype=float)
+                                                for values in (widths, lengths, gate_drain, gate_source))
+    if widths.size < 2 or len(set(zip(widths, lengths))) < 2:
+        raise ModelError("two follower sizes at least are needed to fit C_ox")
+    extrinsic = positive("fitted C_e", float(np.mean(gate_drain / widths)))
+    intrinsic = gate_source - extrinsic * widths
+    area = 2 / 3 * widths * lengths
+    oxide = positive("fitted C_ox", float(np.sum(area * intrinsic / gate_source**2) / np.sum(area**2 / gate_source**2)))
+    return extrinsic, oxide
+
+
+def fit_spectrum(frequency, density, low=10.0, high=1e5):
+    """Flicker coefficient a (V^2) and white floor b (V^2/Hz) of a gate-referred spectrum S(f) = a/f + b.
+
+    Equation 3 gives the flicker part as K_F / (C_ox^2 W L f), so a = K_F / (C_ox^2 W L). The fit weighs
+    each point by its own size, so both ends of the band count.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    band = (frequency >= low) & (frequency <= high) & np.isfinite(density)
+    if np.count_nonzero(band) < 5:
+        raise ModelError(f"the spectrum holds fewer than 5 points from {low:g} to {high:g} Hz")
+    power = density[band]**2
+    matrix = np.column_stack([1 / frequency[band], np.ones(np.count_nonzero(band))]) / power[:, None]
+    (flicker, white), *_ = np.linalg.lstsq(matrix, np.ones_like(power), rcond=None)
+    positive("flicker coefficient", flicker)
+    positive("white floor", white)
+    return float(flicker), float(white)
+
+
+def flicker_parameter(flicker, oxide, width, length):
+    """K_F of Equation 3 from the fitted coefficient a = K_F / (C_ox^2 W L)."""
+    return flicker * oxide**2 * width * length
+
+
+def cds_weights(cutoff, interval):
+    """The flicker and white integrals of one CDS behind a one-pole chain with corner f_c.
+
+    alpha = integral of (1/f) 4 sin^2(pi T f) / (1 + (f/f_c)^2) df, Equation 6 with M = 1, and
+    beta = integral of 4 sin^2(pi T f) / (1 + (f/f_c)^2) df in Hz, the white part of Equation 9.
+    """
+    positive("cutoff", cutoff)
+    positive("CDS interval", interval)
+
+    def weight(frequency):
+        return 4 * math.sin(math.pi * interval * frequency)**2 / (1 + (frequency / cutoff)**2)
+
+    # the weight oscillates with a period of 1/T, so the integral runs period by period up to far past f_c
+    edges = np.arange(0, 200 * cutoff * interval + 1) / interval
+    alpha = sum(integrate.quad(lambda f: weight(f) / f if f > 0 else 0.0, low, high, limit=200)[0]
+                for low, high in zip(edges[:-1], edges[1:]))
+    beta = sum(integrate.quad(weight, low, high, limit=200)[0] for low, high in zip(edges[:-1], edges[1:]))
+    # past the last edge the weight averages 2 / (1 + (f/f_c)^2), whose tail is 2 f_c^2 / f there
+    tail_start = edges[-1]
+    beta += 2 * cutoff * (math.pi / 2 - math.atan(tail_start / cutoff))
+    alpha += cutoff**2 / tail_start**2
+    return alpha, beta
+
+
+def follower_charges(total, flicker, white, alpha, beta):
+    """Flicker and thermal charge of the follower in e- rms: Equation 5 and the follower part of Equation 8.
+
+    A gate-referred noise voltage v of the follower moves COL as a charge v C_T on the sense node, with C_T
+    the sense node's whole capacitance while COL is held (C_P + 2 C_e W + 2/3 C_ox W L in Equation 5).
+    """
+    positive("total sense-node capacitance", total)
+    return (total * math.sqrt(flicker * alpha) / ELECTRON,
+            total * math.sqrt(white * beta) / ELECTRON)
+
+
+def amplifier_charge(white_output, beta, column_gain, gain):
+    """Thermal charge of the column amplifier in e- rms from its white noise density at OUT_A (V^2/Hz).
+
+    The conversion gain is in V/e-, so the charge comes out in electrons.
+    """
+    positive("amplifier density", white_output)
+    return math.sqrt(white_output * beta) / (column_gain * positive("conversion gain", gain))
+
+
+def sampling_charge(kelvin, capacitance, clamp_gain, column_gain, gain):
+    """kT/C of a CDS capacitor in e- rms, referred from OUT_A through the clamp gain k."""
+    volts = math.sqrt(BOLTZMANN * kelvin / positive("sampling capacitance", capacitance)) / clamp_gain
+    return volts / (column_gain * positive("conversion gain", gain))
+
+
+def optimum_length(other, extrinsic, oxide, width):
+    """The length that minimises Equation 5 at width W: L = (C_P + 2 C_e W) / (2/3 C_ox W)."""
+    return (positive("parasitic capacitance", other) + 2 * extrinsic * width) / (2 / 3 * oxide * width)
+
+
+def settling_limit(interval, step, error):
+    """Longest column time constant that settles a step to within error in the interval."""
+    return interval / math.log(positive("step", step) / positive("error", error))
+
+
+def log_interpolator(widths, lengths, values):
+    """Interpolation in log W and log L over a rectangular grid of positive values, itself in log."""
+    widths, lengths = np.unique(widths), np.unique(lengths)
+    values = np.asarray(values, dtype=float).reshape(len(widths), len(lengths))
+    if not np.all(np.isfinite(values) & (values > 0)):
+        raise ModelError("a grid value is not positive")
+    grid = np.log(values)
+
+    function = RegularGridInterpolator((np.log(widths), np.log(lengths)), grid, bounds_error=False, fill_value=None)
+
+    def value(width, length):
+        points = np.column_stack([np.log(np.ravel(width)), np.log(np.ravel(length))])
+        return np.exp(function(points)).reshape(np.shape(width))
+    return value
