@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := pixel colamp colsrc
 
-.PHONY: all venv sim layout test pytest signoff pending clean
+.PHONY: all venv sim layout test pytest signoff pending datasheet clean
 
 all: venv test
 
@@ -41,6 +41,10 @@ signoff: venv layout
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
 	done
+
+# datasheet plots in doc/, redrawn from the last sign-off run of the channel
+datasheet: venv
+	$(PYTHON) doc/datasheet_plots.py build/signoff/hespix --out doc
 
 pending:
 	@echo "== open items (signoff/pending)"

@@ -26,7 +26,7 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # follower grid of the width and length sweep, in um
 WIDTHS = (0.42, 0.84, 1.68)
-LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
+LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
 
 # row timing: the CDS interval, and the time from TX low to SHS falling in which COL settles
 CDS_INTERVAL = 3e-6
