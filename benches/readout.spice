@@ -18,9 +18,10 @@
 * TX fall: 40 ns high, then a fast step to txramptop, a slow ramp to txrampbottom, and a fast step to txlow.
 * The step pushes the photodiode side of the channel well below the sense node, so the point where it pins
 * no longer follows the sense node's level; the ramp then lets the channel carry its charge to the sense
-* node through the level where the photodiode side pins, 0.76 V at ss_cold down to 0 V at ff_hot. TX is at
-* its low level 100 ns before TRACK closes.
-.param txwidth=40n txramptop=0.9 txrampbottom=-0.1 txramp=100n
+* node through the level where the photodiode side pins, 0.76 V at ss_cold down to 0 V at ff_hot. The ramp
+* goes on to -0.3 V at the same 10 mV/ns: ending at -0.1 V it left 5.1 e- of lag at fs, -40 C and high supplies,
+* where the fast transfer gate pins lowest. TX is at its low level 0.28 us before TRACK closes.
+.param txwidth=40n txramptop=0.9 txrampbottom=-0.3 txramp=120n
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}

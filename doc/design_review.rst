@@ -38,20 +38,20 @@ schematics, at the corner named, unless the row says otherwise.
      - breaks column_gain at 500 e-
      - 1 x 1 um MiM, the smallest legal one, painted in the drawn pixel; with its wiring the extracted node is
        3.82 fF at tt.
-     - readout.cg_uv_per_e: 33.7 (ss_hot) to 50.2 uV/e- (ff_cold); gain error worst 0.72% (ss_cold). Met.
+     - readout.cg_uv_per_e: 33.6 (ss_hot) to 50.2 uV/e- (ff_cold); gain error worst 0.81% (ss_cold). Met.
    * - 4
      - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and
        A0 falls to about 52 dB.
      - breaks column_gain at ss_cold
      - pfet_01v8_lvt input pair, L 1.5 um; VREF from an lvt diode; lvt folding sinks with about 70 mV over
        Vdsat.
-     - stability.a0_db: worst 70.7 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.72% at
+     - stability.a0_db: worst 70.7 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct 0.81% at
        ss_cold. Met.
    * - 5
      - The gain-error budget did not close: 17/A0 at 57 dB is 2.4% alone, with settling after TX on top.
      - degrades column_gain margin
      - A0 above 64 dB over the output range at every corner; settling after TX held by its own row (case 12).
-     - readout.gain_error_pct: worst 0.72% (ss_cold), 0.04 to 0.17% over ten mismatch samples. Met.
+     - readout.gain_error_pct: worst 0.81% (ss_cold), 0.05 to 0.30% over ten mismatch samples. Met.
    * - 6
      - The column's time constant leaves COL tens of millivolts off when AZ falls, so the first row clips and
        the dark offset depends on the previous frame.
@@ -77,7 +77,7 @@ schematics, at the corner named, unless the row says otherwise.
      - degrades margin, misleads the gain row
      - gain_error_pct is read at OUT_A against COL; the clamp is now 3.5 pF and the hold 0.1 pF, so k is about
        0.92.
-     - readout.signal_500e_mv: worst 246 mV (ss_hot) at 33.7 uV/e-. Met.
+     - readout.signal_500e_mv: worst 246 mV (ss_hot) at 33.6 uV/e-. Met.
    * - 10
      - The follower noise terms of the plan were about half the real ones.
      - degrades read noise
@@ -92,7 +92,7 @@ schematics, at the corner named, unless the row says otherwise.
      - the column source stays on, and while SEL is low the column clamp takes its current and holds COL where
        the selected pixel puts it during reset. The readout bench pauses 20 us with 100 nA of array leakage on
        COL after its warm-up rows.
-     - readout.first_row_error_e against a steady dark row: worst 1.63 e- (ss_hot). Met.
+     - readout.first_row_error_e against a steady dark row: worst 0.68 e- (ff_hot). Met.
    * - 12
      - While TX is high the sense node rises 0.38 V, COL follows by 0.165 V and drives OUT_A to its low rail;
        OUT_A still moves 6.5 mV in the last 0.2 us before SHS.
@@ -100,7 +100,7 @@ schematics, at the corner named, unless the row says otherwise.
      - an input hold switch (TRACK) between COL and the input capacitors, open from just after SHR (4.9 us)
        until COL is back from the clamp's release (5.5 us); a clamp that holds COL at the dark level while TX
        is high; 4 uA column current.
-     - own rows: readout.settle_mv worst 1.56 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.487 V
+     - own rows: readout.settle_mv worst 1.61 mV (ss_hot) against 2 mV; readout.outa_min_v lowest 0.482 V
        (ff_hot) against 0.47 V, the level below which the stability bench finds A0 under 64 dB. Met.
    * - 13
      - At 105 C the off TX (gate 0 V, photodiode at 0.1 V) passes tens of electrons a microsecond into the
@@ -115,14 +115,14 @@ schematics, at the corner named, unless the row says otherwise.
      - breaks first_row_dark, column_gain at ff_hot, image lag
      - the bench photodiode supplies the gate's overlap charge apart from its store, fitted at each corner by
        AC runs in the readout bench, so only the channel's current fills or empties it.
-     - readout.first_row_error_e worst 1.63 e- (own row first_row_dark, met); readout.lag_e, see case 25.
+     - readout.first_row_error_e worst 0.68 e- (own row first_row_dark, met); readout.lag_e, see case 25.
    * - 15
      - The readout takes the first row after the pause as its dark reference, so its conversion gain inherits
        that row's error.
      - conversion_gain wrong at hot corners
      - every row is taken against the steady dark row.
      - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 41.2/41.4 (tt), 34.0/33.7 (ss_cold),
-       33.7/33.9 (ss_hot), 50.2/50.5 (ff_cold), 49.8/50.2 uV/e- (ff_hot). Met.
+       33.6/33.9 (ss_hot), 50.2/50.5 (ff_cold), 49.8/50.2 uV/e- (ff_hot). Met.
    * - 16
      - The noise bench leaves the sense node at 0.07 to 0.14 V instead of its reset level.
      - noise estimate at the wrong operating point
@@ -178,7 +178,7 @@ schematics, at the corner named, unless the row says otherwise.
      - speed from the column current (4 uA) and the clamp, not from the follower's length; L stays 0.5 um.
      - at L 1.45 um (the optimum of the 1/f equation) the channel on the schematics gave 2.77 e- at tt against
        2.43 e- at 0.5 um in the same run, settle_mv 16.6 mV at tt and follower pairs of 1.91 V at ss_cold (Design failures).
-       settle_mv at 0.5 um: worst 1.56 mV.
+       settle_mv at 0.5 um: worst 1.61 mV.
    * - 24
      - A park clamp one gate-source voltage of an L 1.25 um device above ground tracks the dark level only at
        tt.
@@ -191,24 +191,27 @@ schematics, at the corner named, unless the row says otherwise.
      - With the sense node about 0.1 V above the photodiode's pinned level, a 500 e- packet leaves more
        channel charge to go back into the photodiode at the TX fall.
      - lag row
-     - a shaped TX fall: 40 ns high, a step to 0.9 V, a 100 ns ramp to -0.1 V and a step to -1.75 V, so the
+     - a shaped TX fall: 40 ns high, a step to 0.9 V, a 120 ns ramp to -0.3 V and a step to -1.75 V, so the
        channel's charge drains to the sense node near the gate's threshold at every corner; VRST 0.36 V and
        RST low -0.2 V for room above the pinned level.
-     - own row: readout.lag_e 2.50 (ss_cold) to 4.39 e- (ss_hot) against 5 e-. Met. At the crossed corner fs,
-       -40 C, high supplies (outside the lock) it reads 12.0 e-, listed as open.
+     - own row: readout.lag_e 2.41 (ff_cold) to 4.24 e- (ff_hot) against 5 e-. Met. At the crossed corner fs,
+       -40 C, high supplies (outside the lock) it reads 0.78 e-, with the ramp to -0.3 V.
 
 Checked by the reviews and found to close: power (53.8 uW at tt against 60), phase margin in both configurations
 (worst 91.6 deg in amplify and 63.3 deg in auto-zero, both at ss_cold), MIM area, the order of the SEL edges,
 and CI time.
 
-The crossings that the specification's ranges allow outside the locked corners were run once on 2026-12-20, outside
-CI, with ``signoff sim`` of the readout and stability benches on the schematics, with TRACK still closing at 5.3
-us: ss at -40 C with both supplies high; ff at 105 C with both supplies low; ss at -40 C with resistors and
+The crossings that the specification's ranges allow outside the locked corners were first run on 2026-12-20,
+outside CI, with ``signoff sim`` of the readout and stability benches on the schematics, with TRACK still closing
+at 5.3 us: ss at -40 C with both supplies high; ff at 105 C with both supplies low; ss at -40 C with resistors and
 capacitors low; ff at 105 C with them high; sf at -40 C low supplies and at 105 C high supplies; fs at -40 C high
 supplies and at 105 C low supplies. Every locked row held at each of them (worst: follower pairs 1.747 V at sf -40
-C; readout 254 mV at ss -40 C high supplies; phase margin in auto-zero 57.4 deg at ss -40 C with passives low; A0
-65.6 dB at fs 105 C). One own row missed at fs -40 C with high supplies: lag, 6.8 e- in that run and 12.0 e- in a
-rerun with the final bench (TRACK also low while SEL is low), against 5 e-; the first row after the pause read 5.8
-and then 4.2 e-. With the blocks extracted and TRACK closing at 5.5 us, a readout run at that crossing gave 5.11 e-
-of lag (first row -1.33 e-, every locked row held). That case is listed in the pending list.
+C; phase margin in auto-zero 57.4 deg at ss -40 C with passives low; A0 65.6 dB at fs 105 C). One own row missed at
+fs -40 C with high supplies: lag, 6.8 e- in that run and 12.0 e- with TRACK also low while SEL is low, and 5.11 e-
+on the extracted channel with TRACK closing at 5.5 us, against 5 e-. The fast transfer gate pins lowest there, and
+the TX ramp ended at -0.1 V before the channel had drained. A ramp of 150 ns to -0.1 V brought that lag to 1.11 e-
+but lost 2.65 e- of a held packet at ff_hot; the ramp now goes on to -0.3 V at the same slope (120 ns). With it, on
+the extracted channel, the readout bench held every row at the five corners and at all eight crossings (worst lag
+3.92 e- at ff 105 C with low supplies, 0.78 e- at fs -40 C with high supplies; worst follower pairs 1.750 V at sf
+-40 C with low supplies).
 

@@ -525,3 +525,37 @@ when COL is within 3 mV, and the channel's estimates were re-made for the drawn 
 line (2.5 pF less the 0.47 pF that the array's drawn pixels put on it), OUT_A keeps 10 fF of wiring to the CDS
 stage, and the sense-node estimate is gone. outa_low at ff_hot is then 0.487 V; the later close costs settling
 time, and settle_mv at ss_hot went from 0.98 to 1.56 mV (limit 2 mV).
+
+Model conversion gain from the pins' currents
+---------------------------------------------
+The model's first split of the sense node drove the sense node and read each held pin's current as the charge
+that it shares with that pin. At tt the part beside COL came out at 0.90 fF, the model's conversion gain at 37.2
+uV/e- against 41.1 on the transistors (9.5%), and the sense node's part to SEL negative. The kit's intrinsic
+capacitances are not reciprocal: the source's charge does not answer the gate as the gate's charge answers the
+source. The pixel bench now moves one pin at a time with the sense node held and reads the sense node's own
+current, which gives 1.35 fF beside COL and the model within 1.3% of the transistors at every corner. The lone
+followers' gate-drain capacitance is read the same way.
+
+Overlap capacitance from a least-squares fit
+--------------------------------------------
+Fitting C_e W + 2/3 C_ox W L to the lone followers' gate-source capacitances in one least-squares step gave a
+negative C_e, because the largest devices dominate and the overlap is a few per cent of their capacitance. C_e
+now comes from the gate-drain capacitance in saturation, which is the overlap alone, and C_ox from what is left,
+with each size weighed by its own capacitance.
+
+Follower length against the kit's flicker model
+-----------------------------------------------
+Equation 5 puts the follower's optimum at 1.7 um at tt for the drawn sense node, but the model's fit of the kit
+shows the 1/f power of a 0.42 um follower rising from L 0.15 to 0.5 um and then falling only 2.5 times up to 3 um,
+so the sweep finds the least noise at the shortest length. The noise bench on the channel with schematic pixels
+and the drawn wiring as an estimate gave 2.15 e- at tt with L 0.15 um against 2.77 e- at 0.5 um (signoff sim,
+2026-12-20): the shorter follower would not reach the 2 e- stretch either, and the follower stays at 0.5 um.
+
+Lag at the crossed corner fs, cold, high supplies
+-------------------------------------------------
+At fs, -40 C with both supplies high, outside the sign-off corners, a dark row after 500 e- read 5.11 e- of lag
+on the extracted channel against 5 e-: the fast transfer gate pins lowest there, and the TX ramp ended at -0.1 V
+before the channel had drained to the sense node. A slower ramp to the same level (150 ns) gave 1.11 e- there, but
+at ff_hot a held 500 e- packet lost 2.65 e- against 1 e-, and OUT_A came within 2 mV of its limit. The ramp now
+runs on to -0.3 V at the old slope (120 ns), which gave 0.78 e- of lag at that crossing with every row held at the
+five corners and the seven other crossings (signoff sim of the readout, 2026-12-20).

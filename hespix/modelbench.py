@@ -91,9 +91,14 @@ def run_deck(run_dir, name, text, names):
     return read_values(printed, names)
 
 
+def deck(title, *lines):
+    """A deck's text: its title line, then the given lines, then .end."""
+    return "\n".join([f"* hespix model: {title}", *lines, ".end", ""])
+
+
 def channel(run_dir, header, netlist, follower):
-    text = "\n".join([
-        "* hespix model: the channel in the amplify configuration",
+    text = deck(
+        "the channel in the amplify configuration",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/hespix.spice",
@@ -111,30 +116,30 @@ def channel(run_dir, header, netlist, follower):
         ".control",
         "op",
         f"echo follower_current_a = $&@m.xch.xpix.{follower}.m{FOLLOWER_MODEL}[id]",
-        ".endc",
-        ".end", ""])
+        ".endc")
     names = ["sn_op_v", "col_op_v", "pd_op_v", "drain_op_v", "follower_current_a", "follower_gain", "col_per_amp",
              "plateau", "f3db_hz", "col_cap_f", "col_conductance_s", "transistor_cg_v_per_e"]
     return run_deck(run_dir, "channel", text, names)
 
 
 def pixel_alone(run_dir, header, netlist, levels):
-    text = "\n".join([
-        "* hespix model: the pixel alone",
+    text = deck(
+        "the pixel alone",
         f".include {header}",
         f".include {netlist}",
         f".param col_op={levels['col_op_v']:.6g} sn_op={levels['sn_op_v']:.6g} pd_op={levels['pd_op_v']:.6g}",
-        f".include {ROOT}/benches/model_pixel.spice",
-        ".end", ""])
+        f".include {ROOT}/benches/model_pixel.spice")
     names = ["sense_total_f", "to_col_f", "to_rst_f", "to_tx_f", "to_pd_f", "to_sel_f", "to_vrst_f", "to_ground_f"]
     return run_deck(run_dir, "pixel", text, names)
 
 
-def follower_grid(run_dir, header, levels):
-    """Gate capacitances, gm and gate-referred noise of lone followers at the channel's current and levels."""
-    sizes = [(width, length) for width in WIDTHS for length in LENGTHS]
-    lines = ["* hespix model: lone followers over a grid of widths and lengths", f".include {header}",
-             ".param sourcehold=1", "vsupply SUPPLY 0 {vdd33}"]
+def follower_grid(run_dir, header, levels, drawn):
+    """Gate capacitances, gm and gate-referred noise of lone followers at the channel's current and levels.
+
+    Returns the grid of the sweep and, apart, the follower of the drawn size, which need not be on the grid.
+    """
+    sizes = [(width, length) for width in WIDTHS for length in LENGTHS] + [drawn]
+    lines = [f".include {header}", ".param sourcehold=1", "vsupply SUPPLY 0 {vdd33}"]
     for index, (width, length) in enumerate(sizes):
         area, perimeter = 0.29 * width, 2 * (width + 0.29)
         lines += [
@@ -163,10 +168,10 @@ def follower_grid(run_dir, header, levels):
     for index in range(len(sizes)):
         control += [f"noise v(S{index}) vg{index} dec 10 1 100meg", "setplot previous",
                     f"wrdata follower{index}.dat inoise_spectrum"]
-    lines += control + [".endc", ".end", ""]
+    lines += control + [".endc"]
 
     names = [f"{kind}{index}" for index in range(len(sizes)) for kind in ("gm", "gate", "drain")]
-    values = run_deck(run_dir, "followers", "\n".join(lines), names)
+    values = run_deck(run_dir, "followers", deck("lone followers over a grid of widths and lengths", *lines), names)
 
     grid = []
     for index, (width, length) in enumerate(sizes):
@@ -178,7 +183,7 @@ def follower_grid(run_dir, header, levels):
         grid.append({"width_um": width, "length_um": length, "gm_s": values[f"gm{index}"],
                      "gate_drain_f": gate_drain, "gate_source_f": values[f"gate{index}"] - gate_drain,
                      "flicker_v2": flicker, "white_v2_per_hz": white})
-    return grid
+    return grid[:-1], grid[-1]
 
 
 def amplifier_white(run_dir, at=30e3):
@@ -203,7 +208,7 @@ def figures(run_dir, header, netlist, kelvin, options):
     (follower, width, length), capacitors = pixel_devices(netlist)
     levels = channel(run_dir, header, netlist, follower)
     pixel = pixel_alone(run_dir, header, netlist, levels)
-    grid = follower_grid(run_dir, header, levels)
+    grid, own = follower_grid(run_dir, header, levels, (width, length))
 
     # conversion gain, Equation 2
     gain = levels["follower_gain"]
@@ -220,10 +225,6 @@ def figures(run_dir, header, netlist, kelvin, options):
     lengths = np.array([point["length_um"] for point in grid]) * 1e-6
     extrinsic, oxide = model.fit_gate_capacitance(widths, lengths, [point["gate_drain_f"] for point in grid],
                                                    [point["gate_source_f"] for point in grid])
-    own = next(point for point in grid if point["width_um"] == width and point["length_um"] == length) \
-        if (width in WIDTHS and length in LENGTHS) else None
-    if own is None:
-        raise MeasurementError(f"the follower, W {width} um L {length} um, is not a point of the model's grid")
     gate_drain, gate_source = model.gate_capacitances(extrinsic, oxide, width * 1e-6, length * 1e-6)
     other = pixel["sense_total_f"] - gate_drain - gate_source
     optimum = model.optimum_length(other, extrinsic, oxide, width * 1e-6)
