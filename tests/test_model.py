@@ -197,3 +197,35 @@ def test_amplifier_white_needs_an_amplifier_device(tmp_path):
 def test_bench_fails_without_its_environment(capsys):
     assert modelbench.main([], environment={}) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def sweep_of(flicker_of_length, gm=1e-3):
+    grid = [{"width_um": width, "length_um": length, "gm_s": gm, "flicker_v2": flicker_of_length(length),
+             "white_v2_per_hz": 1e-18} for width in modelbench.WIDTHS for length in modelbench.LENGTHS]
+    pixel = {"sense_total_f": 5.1e-15, "to_col_f": 1.35e-15}
+    levels = {"col_cap_f": 4.3e-12}
+    return modelbench.width_length_sweep(grid, pixel, levels, 0.065e-9, 8.4e-3, (0.42, 0.5), 0.99,
+                                         (0.9, 0.06, 0.19), 41e-6, 5.0, 1.2e6)
+
+
+def test_sweep_picks_the_quietest_follower_either_way():
+    rising = sweep_of(lambda length: 1e-9 * length / 0.5)
+    assert rising["best"][:2] == pytest.approx((min(modelbench.WIDTHS), min(modelbench.LENGTHS)))
+    assert rising["best_narrow"][0] == pytest.approx(min(modelbench.LENGTHS))
+
+    falling = sweep_of(lambda length: 1e-9 * (0.5 / length)**3)
+    assert falling["best"][1] == pytest.approx(max(modelbench.LENGTHS))
+    assert falling["best_narrow"][0] == pytest.approx(max(modelbench.LENGTHS))
+
+
+def test_sweep_keeps_to_followers_that_settle():
+    # a weak follower settles only when short: the quietest long one is out of reach
+    falling = sweep_of(lambda length: 1e-9 * (0.5 / length)**3, gm=2e-5)
+    limit = falling["tau_limit_s"]
+    lengths = np.array(falling["lengths_um"])
+    tau = np.array(falling["tau_s"])
+    best_width = falling["widths_um"].index(falling["best"][0])
+    best_length = int(np.argmin(abs(lengths - falling["best"][1])))
+    assert tau[best_width, best_length] <= limit
+    assert np.any(tau > limit)
+    assert falling["best"][1] < max(modelbench.LENGTHS)
