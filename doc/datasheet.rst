@@ -400,8 +400,34 @@ beside it.
      - 2.36
      - 2.51
 
-The model stays 4 to 6% under the noise bench at every corner. The bench weights the whole spectrum at OUT_A,
-with the column source, the amplifier's 1/f and the auto-zero switch in it, which the budget leaves out.
+The five largest contributors of the noise bench at tt and ss_hot, each device's fingers added up, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt, e- rms
+     - ss_hot, e- rms
+   * - pixel follower (pfet_01v8, gate SN)
+     - 2.41
+     - 2.95
+   * - folding sink, right (nfet_01v8_lvt, 8 fingers)
+     - 0.67
+     - 0.86
+   * - folding sink, left (nfet_01v8_lvt, 8 fingers)
+     - 0.64
+     - 0.82
+   * - input pair, one half (pfet_01v8_lvt, 4 fingers)
+     - 0.50
+     - 0.66
+   * - column source output cascode (pfet_g5v0d10v5, 8 fingers)
+     - 0.46
+     - 0.58
+
+At ss_cold the TRACK switch comes second at 0.79 e-, since its thick-oxide gate has only about 1.3 V of drive there
+and its channel's thermal noise reaches the input capacitors; at ff_cold and ff_hot the order of the last places
+changes. The model stays 4 to 6% under the noise bench at every corner. The bench weights the whole spectrum at
+OUT_A, with the column source, the amplifier's 1/f and the auto-zero switch in it, which the budget leaves out.
 
 Photon transfer
 ---------------

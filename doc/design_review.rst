@@ -135,8 +135,8 @@ schematics, at the corner named, unless the row says otherwise.
      - column-source gate sampled while SEL is low and held through the row, so the reference chain's noise
        cancels in CDS; lvt folding sinks at lower gm. The follower alone now gives 2.38 e- at tt (flicker
        2.20, thermal 0.90, on the schematics), so the stretch is out of reach with this sense node.
-     - noise contributors at tt: follower 2.41 e- (flicker 2.24, thermal 0.89), then single fingers of the
-       amplifier at 0.26 e- and less (the extracted netlist lists each finger as a device);
+     - noise contributors at tt: follower 2.41 e- (flicker 2.24, thermal 0.89), the two folding sinks 0.67
+       and 0.64 e-, one half of the input pair 0.50 e-, the column source's output cascode 0.46 e-;
        read_noise_stretch 2.79 e-, missed (stretch, gates nothing).
    * - 18
      - readout has 5% margin at ss_cold, and each 0.1 fF of drawn sense node costs about 3% of conversion

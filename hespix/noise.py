@@ -9,12 +9,13 @@ spectrum is weighted the same way, to rank the contributors.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hespix.ngspice import MeasurementError, read_log, read_table, read_wrdata
+from hespix.ngspice import MeasurementError, read_log, read_table, read_text, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -122,6 +123,77 @@ def contributions(frequency, devices, interval):
     return [(name, power) for power, name in sorted(powers, key=lambda pair: pair[0], reverse=True)]
 
 
+def netlist_devices(path):
+    """{instance path: (owner path, model, drain, gate, source, bulk)} of every kit MOS device under the deck's top.
+
+    The deck is read with its includes of relative paths (the cells beside it); the kit's own files are not.
+    Paths are in lower case, as ngspice names its vectors.
+    """
+    subcircuits, top = {}, []
+
+    def read(file):
+        text = re.sub(r"\n\+", " ", read_text(file))
+        current = top
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".include" and len(words) > 1 and not words[1].startswith("/"):
+                read(Path(file).parent / words[1].strip("'\""))
+            elif keyword == ".subckt" and len(words) > 1:
+                current = subcircuits.setdefault(words[1].lower(), [])
+            elif keyword == ".ends":
+                current = top
+            elif keyword.startswith("x"):
+                current.append([word for word in words if "=" not in word])
+
+    read(path)
+    devices = {}
+
+    def walk(lines, owner, depth):
+        if depth > 20:
+            raise MeasurementError(f"{path}: the subcircuits nest too deep")
+        for words in lines:
+            name, nets, cell = words[0].lower(), words[1:-1], words[-1].lower()
+            if cell in subcircuits:
+                walk(subcircuits[cell], f"{owner}.{name}" if owner else name, depth + 1)
+            elif re.match(r"sky130_fd_pr__[np]fet", cell) and len(nets) == 4:
+                devices[f"{owner}.{name}" if owner else name] = (owner, cell, *nets)
+
+    walk(top, "", 0)
+    if not devices:
+        raise MeasurementError(f"{path} holds no MOS device of the kit")
+    return devices
+
+
+def merge_fingers(ranked, devices):
+    """Contributors with the fingers of one device added up: the same owner, model, gate and bulk, and the
+    same pair of drain and source nets. An extracted block lists each finger as a device of its own.
+
+    ranked is [(device, power)]; every MOS device in it must be in the netlist. Returns [(label, power)],
+    largest first.
+    """
+    groups, labels = {}, {}
+    for name, power in ranked:
+        if name in devices:
+            owner, model, drain, gate, source, bulk = devices[name]
+            key = (owner, model, gate, bulk, frozenset((drain, source)))
+            short = model.replace("sky130_fd_pr__", "")
+            labels[key] = f"{owner} {short}, gate {gate}, {'/'.join(sorted((drain, source)))}"
+        elif name.startswith("x"):
+            raise MeasurementError(f"the netlist has no MOS device {name}")
+        else:
+            key = name
+            labels[key] = name
+        count, total = groups.get(key, (0, 0.0))
+        groups[key] = (count + 1, total + power)
+
+    merged = [(labels[key] + (f", {count} fingers" if count > 1 else ""), total)
+              for key, (count, total) in groups.items()]
+    return sorted(merged, key=lambda pair: pair[1], reverse=True)
+
+
 def follower_column(devices, pixel, model):
     """Device column of the pixel's follower: the one device directly in the pixel instance of the kit model.
 
@@ -209,6 +281,8 @@ def figures(run_dir, kelvin, options):
     result["follower_flicker_e"] = math.sqrt(flicker) / charge_gain
     result["follower_thermal_e"] = math.sqrt(thermal) / charge_gain
     result["devices_unresolved_pct"] = 100 * unresolved / total
+    if options.netlist:
+        ranked = merge_fingers(ranked, netlist_devices(options.netlist))
     contributors = [(name, math.sqrt(power) / charge_gain) for name, power in ranked[:CONTRIBUTORS]]
     return result, contributors
 
@@ -232,6 +306,7 @@ def parse(argv):
     parser.add_argument("--clamp-gain", type=positive, default=0.78, help="OUT_A to OUT")
     parser.add_argument("--pixel", default="xch.xpix", help="instance path of the selected pixel")
     parser.add_argument("--follower-model", default="sky130_fd_pr__pfet_01v8", help="kit model of the pixel follower")
+    parser.add_argument("--netlist", help="the deck as run, to add up the fingers of each device among the contributors")
     return parser.parse_args(argv)
 
 

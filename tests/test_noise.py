@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from hespix.ngspice import read_values
+from hespix import noise
+from hespix.ngspice import MeasurementError, read_values
 from hespix.noise import cds_weighted_power, main
 
 T = 3e-6
@@ -348,3 +349,50 @@ def test_sense_node_off_its_reset_level_fails(tmp_path, capsys, sense_node):
     code, output = run(tmp_path, capsys)
     assert code != 0
     assert "reset level" in output.err
+
+
+DECK = """* channel as run
+.include cells.spice
+xch A B C hespix_core
+.subckt hespix_core A B C
+xamp A B C colamp
+xpix A B C pixel
+.ends hespix_core
+"""
+
+CELLS = """* cells
+.subckt colamp A B C
+X1 foldl VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+X2 VSS VBN foldl VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+X3 foldr VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+.ends colamp
+.subckt pixel A B C
+X0 fd SN COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+.ends pixel
+"""
+
+
+def test_fingers_of_a_device_add_up(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    devices = noise.netlist_devices(tmp_path / "run.sp")
+    assert devices["xch.xamp.x2"] == ("xch.xamp", "sky130_fd_pr__nfet_01v8_lvt", "VSS", "VBN", "foldl", "VSS")
+
+    # two fingers of the left sink, each smaller than the right sink alone, outrank it together
+    ranked = [("xch.xamp.x3", 3.0), ("xch.xpix.x0", 10.0), ("xch.xamp.x1", 2.0), ("r.xch.xbias.xrlink", 1.0),
+              ("xch.xamp.x2", 2.5)]
+    merged = noise.merge_fingers(ranked, devices)
+    assert [round(power, 6) for _, power in merged] == [10.0, 4.5, 3.0, 1.0]
+    assert merged[1][0] == "xch.xamp nfet_01v8_lvt, gate VBN, VSS/foldl, 2 fingers"
+    assert merged[2][0] == "xch.xamp nfet_01v8_lvt, gate VBN, VSS/foldr"
+    # the same powers in the other order give the same ranking
+    assert noise.merge_fingers(ranked[::-1], devices) == merged
+
+
+def test_fingers_need_every_device_in_the_netlist(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    with pytest.raises(MeasurementError):
+        noise.merge_fingers([("xch.xamp.x9", 1.0)], noise.netlist_devices(tmp_path / "run.sp"))
+    with pytest.raises(MeasurementError):
+        noise.netlist_devices(tmp_path / "missing.sp")

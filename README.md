@@ -149,7 +149,7 @@ failures met on the way in `doc/failures.rst`.
 | bench | what it prints |
 |---|---|
 | readout | a 60 us settle, four warm-up rows, a 20 us pause with SEL low and 100 nA of leakage on COL, then rows of 0, 50, 250, 500 and 0 e- in 8.5 us rows, pins driven through 1 kOhm with 20 ns edges, OUT on 200 fF: cg_uv_per_e, gain_error_pct (OUT_A against COL), pair_max_v, power_uw, signal_500e_mv, first_row_error_e, lag_e, retention_loss_e, settle_mv, outa_min_v, and sn_min_v and the dark pedestal for reading; every row against the steady dark row |
-| noise | read_noise_e and each of its terms, an estimate, with the sense node held at the level it takes after RST falls (sn_reset_v, sn_op_v); the follower's flicker and thermal terms and the five largest contributors per device (contributor1_e to contributor5_e, each with its device) |
+| noise | read_noise_e and each of its terms, an estimate, with the sense node held at the level it takes after RST falls (sn_reset_v, sn_op_v); the follower's flicker and thermal terms and the five largest contributors per device, the fingers of an extracted device added up (contributor1_e to contributor5_e, each with its device) |
 | stability | pm_amplify_deg, pm_autozero_deg and a0_db (the least from rest to 0.55 V above it), from Tian's loop gain broken at the amplifier output; A0 in 25 mV steps below rest and outa_a0_floor_v, the lowest OUT_A reached from rest with A0 of at least 64 dB |
 | model | the model's figures at each corner (command bench): model_cg_uv_per_e, transistor_cg_uv_per_e, cg_error_pct, the fitted follower gain, capacitances, C_ox, C_e and K_F, Equation 5's optimum length, the noise budget terms, the sweep's best follower and the photon-transfer conversion gain; `model.json` in its run folder holds the rest for the datasheet |
 | pixel_cg, colamp_gain, colsrc_current | each drawn block alone: conversion gain at COL, closed-loop gain error, output current into COL |
