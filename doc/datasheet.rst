@@ -522,3 +522,8 @@ sense node. The crossings of process, supply and temperature outside the five si
 at -40 and 105 C with high or low supplies and passives) were run once with the readout bench on the extracted
 channel outside CI: every row held, with the worst lag 3.92 e- at ff, 105 C and low supplies and the worst
 follower pairs 1.750 V at sf, -40 C and low supplies.
+
+OUT_A is still moving when SHS falls at the slow corners: at ss_hot, in the 500 e- row, by 1.7 mV over the last
+200 ns (the settle row allows 2 mV), because the sense node still sinks by about 0.2 mV/us from junction leakage
+and the tail of the transfer (0.14 mV over the last 0.8 us, readout bench waveforms of the sign-off run) and the
+column follows it. The dark rows drift by about half as much, so the steady dark row takes out most of it.
