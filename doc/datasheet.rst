@@ -442,8 +442,8 @@ Follower size
 -------------
 
 The drawn follower is W 0.42 um (the least width, as the specification asks) and L 0.5 um. The model's sweep
-over width and length, with the unselected followers on the column scaled alike, finds at tt 1.89 e- at W 0.42 um
-and L 0.15 um, and 1.68 e- at W 1.68 um and L 0.19 um, against 2.65 e- for the drawn follower. The noise bench
+over width and length, with the unselected followers on the column scaled alike, finds at tt 1.88 e- at W 0.42 um
+and L 0.15 um, and 1.66 e- at W 1.68 um and L 0.19 um, against 2.65 e- for the drawn follower. The noise bench
 on the channel with schematic pixels at L 0.15 um (the drawn sense-node wiring as an estimate) gave 2.15 e- at
 tt against 2.77 e- at L 0.5 um, so the shortest follower would not reach the 2 e- stretch either. The follower
 stays at 0.5 um, where the pixel and the column clamp's replica are drawn and signed off, and where its mismatch

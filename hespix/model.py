@@ -8,11 +8,9 @@ stands where that paper has 1/n, and for one correlated double sample (M = 1).
 import math
 
 import numpy as np
-from scipy import integrate
 from scipy.interpolate import RegularGridInterpolator
 
-ELECTRON = 1.602176634e-19
-BOLTZMANN = 1.380649e-23
+from hespix.noise import BOLTZMANN, ELECTRON, cds_weighted_power
 
 
 class ModelError(ValueError):
@@ -95,23 +93,17 @@ def cds_weights(cutoff, interval):
     """The flicker and white integrals of one CDS behind a one-pole chain with corner f_c.
 
     alpha = integral of (1/f) 4 sin^2(pi T f) / (1 + (f/f_c)^2) df, Equation 6 with M = 1, and
-    beta = integral of 4 sin^2(pi T f) / (1 + (f/f_c)^2) df in Hz, the white part of Equation 9.
+    beta = integral of 4 sin^2(pi T f) / (1 + (f/f_c)^2) df in Hz, the white part of Equation 9. Both are
+    weighed as the noise bench weighs its spectra, on a grid from 1 Hz to 1000 f_c; past its end the weight
+    averages 2, and below 1 Hz it is negligible.
     """
     positive("cutoff", cutoff)
     positive("CDS interval", interval)
-
-    def weight(frequency):
-        return 4 * math.sin(math.pi * interval * frequency)**2 / (1 + (frequency / cutoff)**2)
-
-    # the weight oscillates with a period of 1/T, so the integral runs period by period up to far past f_c
-    edges = np.arange(0, 200 * cutoff * interval + 1) / interval
-    alpha = sum(integrate.quad(lambda f: weight(f) / f if f > 0 else 0.0, low, high, limit=200)[0]
-                for low, high in zip(edges[:-1], edges[1:]))
-    beta = sum(integrate.quad(weight, low, high, limit=200)[0] for low, high in zip(edges[:-1], edges[1:]))
-    # past the last edge the weight averages 2 / (1 + (f/f_c)^2), whose tail is 2 f_c^2 / f there
-    tail_start = edges[-1]
-    beta += 2 * cutoff * (math.pi / 2 - math.atan(tail_start / cutoff))
-    alpha += cutoff**2 / tail_start**2
+    top = 1000 * cutoff
+    frequency = np.geomspace(1.0, top, 200001)
+    response = 1 / (1 + (frequency / cutoff)**2)
+    alpha = cds_weighted_power(frequency, np.sqrt(response / frequency), interval) + cutoff**2 / top**2
+    beta = cds_weighted_power(frequency, np.sqrt(response), interval) + 2 * cutoff * (math.pi / 2 - math.atan(1000))
     return alpha, beta
 
 

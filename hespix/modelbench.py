@@ -293,6 +293,7 @@ def width_length_sweep(grid, pixel, levels, extrinsic, oxide, design, gain, othe
     """
     width0, length0 = design[0] * 1e-6, design[1] * 1e-6
     drain0, source0 = model.gate_capacitances(extrinsic, oxide, width0, length0)
+    # the rest of the sense node, and the wiring beside COL, which COL bootstraps with the follower
     other = pixel["sense_total_f"] - drain0 - source0
     wiring = pixel["to_col_f"] - source0
     column_rest = levels["col_cap_f"] - ARRAY_FOLLOWERS * (drain0 + source0)
@@ -312,7 +313,7 @@ def width_length_sweep(grid, pixel, levels, extrinsic, oxide, design, gain, othe
         for column, length in enumerate(sweep_lengths):
             drain, source = model.gate_capacitances(extrinsic, oxide, width * 1e-6, length * 1e-6)
             total = other + drain + source
-            sense = model.sense_node_capacitance(other + drain, source + wiring, gain)
+            sense = model.sense_node_capacitance(other - wiring + drain, source + wiring, gain)
             scale = model.conversion_gain(gain, sense) / design_cg
             flicker_e, thermal_e = model.follower_charges(total, float(flicker(width, length)),
                                                           float(white(width, length)), alpha, beta)

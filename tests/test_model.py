@@ -229,3 +229,17 @@ def test_sweep_keeps_to_followers_that_settle():
     assert tau[best_width, best_length] <= limit
     assert np.any(tau > limit)
     assert falling["best"][1] < max(modelbench.LENGTHS)
+
+
+def test_sweep_meets_the_model_at_the_drawn_follower():
+    # with the drawn follower on the sweep's first point, the amplifier's term keeps its size exactly
+    pixel = {"sense_total_f": 5.1e-15, "to_col_f": 1.35e-15}
+    gain = 0.99
+    design_cg = model.conversion_gain(gain, model.sense_node_capacitance(5.1e-15 - 1.35e-15, 1.35e-15, gain))
+    grid = [{"width_um": width, "length_um": length, "gm_s": 1e-3, "flicker_v2": 1e-9, "white_v2_per_hz": 1e-16}
+            for width in modelbench.WIDTHS for length in modelbench.LENGTHS]
+    design = (min(modelbench.WIDTHS), min(modelbench.LENGTHS))
+    sweep = modelbench.width_length_sweep(grid, pixel, {"col_cap_f": 4.3e-12}, 0.065e-9, 8.4e-3, design, gain,
+                                          (1.0, 0.0, 0.0), design_cg, 5.0, 1.2e6)
+    flicker_e, thermal_e = model.follower_charges(5.1e-15, 1e-9, 1e-16, 5.0, 1.2e6)
+    assert sweep["noise_e"][0][0] == pytest.approx(math.sqrt(flicker_e**2 + thermal_e**2 + 1.0), rel=1e-9)
