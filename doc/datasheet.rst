@@ -520,8 +520,9 @@ Known limits
 The stretch goal of 2 e- rms at tt is missed at 2.79 e-; the follower's 1/f noise alone is 2.24 e- with this
 sense node. The crossings of process, supply and temperature outside the five sign-off corners (ss, ff, sf and fs
 at -40 and 105 C with high or low supplies and passives) were run once with the readout bench on the extracted
-channel outside CI: every row held, with the worst lag 3.92 e- at ff, 105 C and low supplies and the worst
-follower pairs 1.750 V at sf, -40 C and low supplies.
+channel outside CI, and the stability bench with them: every row held, with the worst lag 3.92 e- at ff, 105 C and
+low supplies, the worst follower pairs 1.750 V at sf, -40 C and low supplies, and the least auto-zero phase margin
+58.7 deg at ss, -40 C with passives low.
 
 OUT_A is still moving when SHS falls at the slow corners: at ss_hot, in the 500 e- row, by 1.7 mV over the last
 200 ns (the settle row allows 2 mV), because the sense node still sinks by about 0.2 mV/us from junction leakage

@@ -213,5 +213,7 @@ the TX ramp ended at -0.1 V before the channel had drained. A ramp of 150 ns to 
 but lost 2.65 e- of a held packet at ff_hot; the ramp now goes on to -0.3 V at the same slope (120 ns). With it, on
 the extracted channel, the readout bench held every row at the five corners and at all eight crossings (worst lag
 3.92 e- at ff 105 C with low supplies, 0.78 e- at fs -40 C with high supplies; worst follower pairs 1.750 V at sf
--40 C with low supplies).
+-40 C with low supplies). The stability bench on the extracted channel at the same eight crossings gave phase
+margins of at least 91.1 deg in amplify and 58.7 deg in auto-zero (ss -40 C, passives low) and A0 of at least 68.2
+dB (fs 105 C, low supplies).
 
