@@ -18,14 +18,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hespix.ngspice import MeasurementError, read_log, read_text  # noqa: E402
-from hespix.noise import read_spectrum  # noqa: E402
+from hespix.noise import CDS_INTERVAL, read_spectrum  # noqa: E402
 from hespix.ptc import fit_line  # noqa: E402
 
 DEFAULT_RUN = "build/signoff/hespix"
 DEFAULT_OUT = "doc"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ELECTRONS = (0, 50, 250, 500)
-CDS_INTERVAL = 3e-6
 READ_NOISE_LIMIT = 5.0
 BUDGET_TERMS = (("budget_flicker_e", "follower 1/f"), ("budget_thermal_e", "follower thermal"),
                 ("budget_amplifier_e", "amplifier thermal"), ("budget_clamp_e", "clamp kT/C"),

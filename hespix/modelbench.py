@@ -18,7 +18,7 @@ import numpy as np
 
 from hespix import model, ptc
 from hespix.ngspice import MeasurementError, read_text, read_values, read_wrdata
-from hespix.noise import read_device_spectra, temperature_kelvin
+from hespix.noise import CDS_INTERVAL, read_device_spectra, temperature_kelvin
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLLOWER_MODEL = "sky130_fd_pr__pfet_01v8"
@@ -28,8 +28,7 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 WIDTHS = (0.42, 0.84, 1.68)
 LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
 
-# row timing: the CDS interval, and the time from TX low to SHS falling in which COL settles
-CDS_INTERVAL = 3e-6
+# row timing: the time from TX low to SHS falling in which COL settles
 SETTLING_TIME = 2.6e-6
 COLUMN_GAIN = 16
 # settle row of the channel: 2 mV at OUT_A, referred to COL

@@ -22,6 +22,8 @@ ELECTRON = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 FEWEST_POINTS = 5
 CONTRIBUTORS = 5
+# the row's CDS interval, from SHR falling to SHS falling
+CDS_INTERVAL = 3e-6
 
 # The devices' weighted powers must add up to the total within this share; the kit's fully-on thick-oxide
 # switches give negative thermal noise, which ngspice writes as nan, and their net power stays out of the ranking.
@@ -297,7 +299,7 @@ def positive(text):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m hespix.noise", description=__doc__.splitlines()[0])
     parser.add_argument("run_dir")
-    parser.add_argument("--cds-interval", type=positive, default=3e-6, help="s")
+    parser.add_argument("--cds-interval", type=positive, default=CDS_INTERVAL, help="s")
     parser.add_argument("--clamp-cap", type=positive, default=2.5e-12, help="F")
     parser.add_argument("--hold-cap", type=positive, default=0.5e-12, help="F, hold plus ADC sampling")
     parser.add_argument("--az-cap", type=positive, default=1.75e-12, help="F, on the summing node at auto-zero")
