@@ -2,7 +2,8 @@
 * The deck that includes it sets vdd and vdd33, includes cells/hespix.spice and ppd.spice, and names its
 * channel instance xch.
 
-.param vrst=0.36 txlow=-1.75 rstlow=-0.2 azhold=0 snhold=0 rhold=1e18
+.include row.spice
+.param azhold=0 snhold=0 rhold=1e18
 
 * supplies and references
 vdd18 VDD18 0 {vdd}
@@ -16,11 +17,11 @@ rtxl TXLS TXL 1k
 * pins held in the amplify configuration of the CDS interval: SEL and TRACK high, AZ and SHR open, SHS closed
 * RST and AZ fall as in the readout's row in the transient that finds the sense node's reset level.
 vsel SELS 0 {vdd33}
-vrstg RSTS 0 dc {rstlow} pwl(0 {vdd33} 0.6u {vdd33} 0.8u {rstlow})
+vrstg RSTS 0 dc {rstlow} pwl(0 {vdd33} {trst} {vdd33} {trst + rstfall} {rstlow})
 vtx TXS 0 {txlow}
 vtrack TRACKS 0 {vdd33}
 rtrack TRACKS TRACK 1k
-vazs AZS 0 dc {azhold} pwl(0 {vdd} 3.4u {vdd} 3.42u 0)
+vazs AZS 0 dc {azhold} pwl(0 {vdd} {taz} {vdd} {taz + tedge} 0)
 vshr SHRS 0 0
 vshs SHSS 0 {vdd}
 rsel SELS SEL 1k

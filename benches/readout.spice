@@ -3,32 +3,15 @@
 .include ppd.spice
 
 .param vdd=1.8 vdd33=3.3
-* reset level: room above the photodiode's 0.1 V pinned level for the TX fall, within the follower pair
-* limit (COL is 1.71 V while RST is high at ss_cold); at 0.38 V the column source at ss_cold lost headroom,
-* and the gain error and the settling of the 500 e- row grew
-.param vrst=0.36
+.include row.spice
 
 * row timing
 * The first SEL waits 60 us for the column and its filtered source to come up after power-up: with 14 us the
 * filtered gate was still settling at ss_cold in the warm-up rows, and the steady dark row was not steady.
-.param trow=8.5u tedge=20n rstfall=0.2u twarm=60u nwarm=4 tpause=20u
-* TX holds a 500 e- packet for a whole row at 105 C only well below 0 V
-* RST low at -0.2 V kicks the sense node less than -0.5 V did, which is room for the TX fall.
-.param txlow=-1.75 rstlow=-0.2
-* TX fall: 40 ns high, then a fast step to txramptop, a slow ramp to txrampbottom, and a fast step to txlow.
-* The step pushes the photodiode side of the channel well below the sense node, so the point where it pins
-* no longer follows the sense node's level; the ramp then lets the channel carry its charge to the sense
-* node through the level where the photodiode side pins, 0.76 V at ss_cold down to 0 V at ff_hot. The ramp
-* goes on to -0.3 V at the same 10 mV/ns: ending at -0.1 V it left 5.1 e- of lag at fs, -40 C and high supplies,
-* where the fast transfer gate pins lowest. TX is at its low level 0.28 us before TRACK closes.
-.param txwidth=40n txramptop=0.9 txrampbottom=-0.3 txramp=120n
+.param twarm=60u nwarm=4 tpause=20u
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}
-* The amplifier's input is held from just after SHR until 0.3 us after TX has reached its low level. The clamp
-* lets go of COL while the TX ramp still lifts the sense node, so COL overshoots and is still 10 mV high at
-* 5.3 us (ff_hot, extracted blocks); at 5.5 us it is within 3 mV.
-.param trackoff=4.9u trackon=5.5u
 
 * supplies and bias ramp up together
 vdd18 VDD18 0 PWL(0 0 1u {vdd})
@@ -42,27 +25,27 @@ rtxl TXLS TXL 1k
 * pins, each the sum of the warm-up rows and the measured rows, through 1 kOhm
 * The warm-up rows bring the charge that TX leaves in the photodiode, and the filtered column-source
 * gate, to their steady levels; the last of them is the steady dark row that the others are held to.
-vselw SELW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {8u - tedge} {trow} {nwarm})
-vsel SELS SELW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow} 5)
+vselw SELW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {tsel - tedge} {trow} {nwarm})
+vsel SELS SELW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {tsel - tedge} {trow} 5)
 rsel SELS SEL 1k
 
 * RST is high whenever SEL is low, and falls over 0.2 us to keep its channel charge off the sense node.
 * It falls below ground: at 0 V the off switch passed a few pA from VRST into the sense node at 105 C,
 * and COL crept by 0.5 mV/us; at -0.2 V the dark rows at ff_hot move no more than they did at -0.5 V.
 vrsth RSTH 0 PWL(0 0 1u {vdd33})
-vrstw RSTW RSTH PULSE(0 {rstlow - vdd33} {twarm + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} {nwarm})
-vrstg RSTS RSTW PULSE(0 {rstlow - vdd33} {tfirst + 0.6u} {rstfall} {tedge} {7.45u - rstfall} {trow} 5)
+vrstw RSTW RSTH PULSE(0 {rstlow - vdd33} {twarm + trst} {rstfall} {tedge} {trstrise - trst - rstfall} {trow} {nwarm})
+vrstg RSTS RSTW PULSE(0 {rstlow - vdd33} {tfirst + trst} {rstfall} {tedge} {trstrise - trst - rstfall} {trow} 5)
 rrstg RSTS RST 1k
 
 * TX is the sum of three pulses that rise together: the base up to txrampbottom, the ramp from there to
 * txramptop, and the top from there to vdd33; each has a source for the warm-up rows and one for the rest
-vtxbasew TXBW TXLS PULSE(0 {txrampbottom - txlow} {twarm + 5u} {tedge} {tedge} {txwidth + tedge + txramp}
+vtxbasew TXBW TXLS PULSE(0 {txrampbottom - txlow} {twarm + ttx} {tedge} {tedge} {txwidth + tedge + txramp}
 + {trow} {nwarm})
-vtxbase TXB TXBW PULSE(0 {txrampbottom - txlow} {tfirst + 5u} {tedge} {tedge} {txwidth + tedge + txramp} {trow} 5)
-vtxrampw TXRW TXB PULSE(0 {txramptop - txrampbottom} {twarm + 5u} {tedge} {txramp} {txwidth + tedge} {trow} {nwarm})
-vtxramp TXR TXRW PULSE(0 {txramptop - txrampbottom} {tfirst + 5u} {tedge} {txramp} {txwidth + tedge} {trow} 5)
-vtxtopw TXTW TXR PULSE(0 {vdd33 - txramptop} {twarm + 5u} {tedge} {tedge} {txwidth} {trow} {nwarm})
-vtx TXS TXTW PULSE(0 {vdd33 - txramptop} {tfirst + 5u} {tedge} {tedge} {txwidth} {trow} 5)
+vtxbase TXB TXBW PULSE(0 {txrampbottom - txlow} {tfirst + ttx} {tedge} {tedge} {txwidth + tedge + txramp} {trow} 5)
+vtxrampw TXRW TXB PULSE(0 {txramptop - txrampbottom} {twarm + ttx} {tedge} {txramp} {txwidth + tedge} {trow} {nwarm})
+vtxramp TXR TXRW PULSE(0 {txramptop - txrampbottom} {tfirst + ttx} {tedge} {txramp} {txwidth + tedge} {trow} 5)
+vtxtopw TXTW TXR PULSE(0 {vdd33 - txramptop} {twarm + ttx} {tedge} {tedge} {txwidth} {trow} {nwarm})
+vtx TXS TXTW PULSE(0 {vdd33 - txramptop} {tfirst + ttx} {tedge} {tedge} {txwidth} {trow} 5)
 rtx TXS TX 1k
 * the bench photodiode's copies of the transfer gate and of the nets beside its terminal that move
 vphotodiode photodiode_gate TX 0
@@ -72,25 +55,25 @@ vphotodiode_reset photodiode_reset RST 0
 vphotodiode_level photodiode_level VRST 0
 
 * TRACK is also low while SEL is low, so that the parked column does not drive OUT_A to a rail between rows
-vtrackselw TRACKSW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {8u - tedge} {trow} {nwarm})
-vtracksel TRACKH TRACKSW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {8u - tedge} {trow} 5)
+vtrackselw TRACKSW 0 PULSE(0 {vdd33} {twarm} {tedge} {tedge} {tsel - tedge} {trow} {nwarm})
+vtracksel TRACKH TRACKSW PULSE(0 {vdd33} {tfirst} {tedge} {tedge} {tsel - tedge} {trow} 5)
 vtrackw TRACKW TRACKH PULSE(0 {-vdd33} {twarm + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} {nwarm})
 vtrack TRACKS TRACKW PULSE(0 {-vdd33} {tfirst + trackoff} {tedge} {tedge} {trackon - trackoff - tedge} {trow} 5)
 rtrack TRACKS TRACK 1k
 
-vazw AZW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {3.4u - tedge} {trow} {nwarm})
-vaz AZS AZW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {3.4u - tedge} {trow} 5)
+vazw AZW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {taz - tedge} {trow} {nwarm})
+vaz AZS AZW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {taz - tedge} {trow} 5)
 raz AZS AZ 1k
-vshrw SHRW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {4.8u - tedge} {trow} {nwarm})
-vshr SHRS SHRW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {4.8u - tedge} {trow} 5)
+vshrw SHRW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {tshr - tedge} {trow} {nwarm})
+vshr SHRS SHRW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {tshr - tedge} {trow} 5)
 rshr SHRS SHR 1k
-vshsw SHSW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {7.8u - tedge} {trow} {nwarm})
-vshs SHSS SHSW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {7.8u - tedge} {trow} 5)
+vshsw SHSW 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {tshs - tedge} {trow} {nwarm})
+vshs SHSS SHSW PULSE(0 {vdd} {tfirst} {tedge} {tedge} {tshs - tedge} {trow} 5)
 rshs SHSS SHS 1k
 
 * photodiode: Q is the running total of generated charge in ke-, raised while TX is low
 * Each packet is generated just after the previous row's transfer, so the off TX holds it for a whole row.
-.param tgen=5.8u
+.param tgen={ttx + 0.8u}
 xppd PD PPDQ ppd
 vq PPDQ 0 PWL(0 0 {tfirst + tgen} 0 {tfirst + tgen + 0.2u} 0.05 {t50 + tgen} 0.05 {t50 + tgen + 0.2u} 0.3
 + {t250 + tgen} 0.3 {t250 + tgen + 0.2u} 0.8)
@@ -272,58 +255,58 @@ quit
 
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row
 * the last warm-up row is the steady dark row, read before the pause; the row after 500 e- is dark
-.meas tran col_shr_warm find v(col) at={twarm + (nwarm - 1)*trow + 4.8u}
-.meas tran col_shs_warm find v(col) at={twarm + (nwarm - 1)*trow + 7.8u}
-.meas tran outa_shr_warm find v(out_a) at={twarm + (nwarm - 1)*trow + 4.8u}
-.meas tran outa_shs_warm find v(out_a) at={twarm + (nwarm - 1)*trow + 7.8u}
-.meas tran out_hold_warm find v(out) at={twarm + (nwarm - 1)*trow + 7.95u}
-.meas tran outa_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + 3.45u} to={twarm + (nwarm - 1)*trow + 7.8u}
-.meas tran outa_late_max_warm max v(out_a) from={twarm + (nwarm - 1)*trow + 7.6u} to={twarm + (nwarm - 1)*trow + 7.8u}
-.meas tran outa_late_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + 7.6u} to={twarm + (nwarm - 1)*trow + 7.8u}
-.meas tran col_shr_r0 find v(col) at={tfirst + 4.8u}
-.meas tran col_shs_r0 find v(col) at={tfirst + 7.8u}
-.meas tran outa_shr_r0 find v(out_a) at={tfirst + 4.8u}
-.meas tran outa_shs_r0 find v(out_a) at={tfirst + 7.8u}
-.meas tran out_hold_r0 find v(out) at={tfirst + 7.95u}
-.meas tran outa_min_r0 min v(out_a) from={tfirst + 3.45u} to={tfirst + 7.8u}
-.meas tran outa_late_max_r0 max v(out_a) from={tfirst + 7.6u} to={tfirst + 7.8u}
-.meas tran outa_late_min_r0 min v(out_a) from={tfirst + 7.6u} to={tfirst + 7.8u}
-.meas tran col_shr_r50 find v(col) at={t50 + 4.8u}
-.meas tran col_shs_r50 find v(col) at={t50 + 7.8u}
-.meas tran outa_shr_r50 find v(out_a) at={t50 + 4.8u}
-.meas tran outa_shs_r50 find v(out_a) at={t50 + 7.8u}
-.meas tran out_hold_r50 find v(out) at={t50 + 7.95u}
-.meas tran outa_min_r50 min v(out_a) from={t50 + 3.45u} to={t50 + 7.8u}
-.meas tran outa_late_max_r50 max v(out_a) from={t50 + 7.6u} to={t50 + 7.8u}
-.meas tran outa_late_min_r50 min v(out_a) from={t50 + 7.6u} to={t50 + 7.8u}
-.meas tran col_shr_r250 find v(col) at={t250 + 4.8u}
-.meas tran col_shs_r250 find v(col) at={t250 + 7.8u}
-.meas tran outa_shr_r250 find v(out_a) at={t250 + 4.8u}
-.meas tran outa_shs_r250 find v(out_a) at={t250 + 7.8u}
-.meas tran out_hold_r250 find v(out) at={t250 + 7.95u}
-.meas tran outa_min_r250 min v(out_a) from={t250 + 3.45u} to={t250 + 7.8u}
-.meas tran outa_late_max_r250 max v(out_a) from={t250 + 7.6u} to={t250 + 7.8u}
-.meas tran outa_late_min_r250 min v(out_a) from={t250 + 7.6u} to={t250 + 7.8u}
-.meas tran col_shr_r500 find v(col) at={t500 + 4.8u}
-.meas tran col_shs_r500 find v(col) at={t500 + 7.8u}
-.meas tran outa_shr_r500 find v(out_a) at={t500 + 4.8u}
-.meas tran outa_shs_r500 find v(out_a) at={t500 + 7.8u}
-.meas tran out_hold_r500 find v(out) at={t500 + 7.95u}
-.meas tran outa_min_r500 min v(out_a) from={t500 + 3.45u} to={t500 + 7.8u}
-.meas tran outa_late_max_r500 max v(out_a) from={t500 + 7.6u} to={t500 + 7.8u}
-.meas tran outa_late_min_r500 min v(out_a) from={t500 + 7.6u} to={t500 + 7.8u}
-.meas tran col_shr_rlag find v(col) at={tlag + 4.8u}
-.meas tran col_shs_rlag find v(col) at={tlag + 7.8u}
-.meas tran outa_shr_rlag find v(out_a) at={tlag + 4.8u}
-.meas tran outa_shs_rlag find v(out_a) at={tlag + 7.8u}
-.meas tran out_hold_rlag find v(out) at={tlag + 7.95u}
-.meas tran outa_min_rlag min v(out_a) from={tlag + 3.45u} to={tlag + 7.8u}
-.meas tran outa_late_max_rlag max v(out_a) from={tlag + 7.6u} to={tlag + 7.8u}
-.meas tran outa_late_min_rlag min v(out_a) from={tlag + 7.6u} to={tlag + 7.8u}
-.meas tran vclamp_v find v(vclamp) at={tfirst + 7.95u}
+.meas tran col_shr_warm find v(col) at={twarm + (nwarm - 1)*trow + tshr}
+.meas tran col_shs_warm find v(col) at={twarm + (nwarm - 1)*trow + tshs}
+.meas tran outa_shr_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshr}
+.meas tran outa_shs_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshs}
+.meas tran out_hold_warm find v(out) at={twarm + (nwarm - 1)*trow + thold}
+.meas tran outa_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + taz + 0.05u} to={twarm + (nwarm - 1)*trow + tshs}
+.meas tran outa_late_max_warm max v(out_a) from={twarm + (nwarm - 1)*trow + tlate} to={twarm + (nwarm - 1)*trow + tshs}
+.meas tran outa_late_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + tlate} to={twarm + (nwarm - 1)*trow + tshs}
+.meas tran col_shr_r0 find v(col) at={tfirst + tshr}
+.meas tran col_shs_r0 find v(col) at={tfirst + tshs}
+.meas tran outa_shr_r0 find v(out_a) at={tfirst + tshr}
+.meas tran outa_shs_r0 find v(out_a) at={tfirst + tshs}
+.meas tran out_hold_r0 find v(out) at={tfirst + thold}
+.meas tran outa_min_r0 min v(out_a) from={tfirst + taz + 0.05u} to={tfirst + tshs}
+.meas tran outa_late_max_r0 max v(out_a) from={tfirst + tlate} to={tfirst + tshs}
+.meas tran outa_late_min_r0 min v(out_a) from={tfirst + tlate} to={tfirst + tshs}
+.meas tran col_shr_r50 find v(col) at={t50 + tshr}
+.meas tran col_shs_r50 find v(col) at={t50 + tshs}
+.meas tran outa_shr_r50 find v(out_a) at={t50 + tshr}
+.meas tran outa_shs_r50 find v(out_a) at={t50 + tshs}
+.meas tran out_hold_r50 find v(out) at={t50 + thold}
+.meas tran outa_min_r50 min v(out_a) from={t50 + taz + 0.05u} to={t50 + tshs}
+.meas tran outa_late_max_r50 max v(out_a) from={t50 + tlate} to={t50 + tshs}
+.meas tran outa_late_min_r50 min v(out_a) from={t50 + tlate} to={t50 + tshs}
+.meas tran col_shr_r250 find v(col) at={t250 + tshr}
+.meas tran col_shs_r250 find v(col) at={t250 + tshs}
+.meas tran outa_shr_r250 find v(out_a) at={t250 + tshr}
+.meas tran outa_shs_r250 find v(out_a) at={t250 + tshs}
+.meas tran out_hold_r250 find v(out) at={t250 + thold}
+.meas tran outa_min_r250 min v(out_a) from={t250 + taz + 0.05u} to={t250 + tshs}
+.meas tran outa_late_max_r250 max v(out_a) from={t250 + tlate} to={t250 + tshs}
+.meas tran outa_late_min_r250 min v(out_a) from={t250 + tlate} to={t250 + tshs}
+.meas tran col_shr_r500 find v(col) at={t500 + tshr}
+.meas tran col_shs_r500 find v(col) at={t500 + tshs}
+.meas tran outa_shr_r500 find v(out_a) at={t500 + tshr}
+.meas tran outa_shs_r500 find v(out_a) at={t500 + tshs}
+.meas tran out_hold_r500 find v(out) at={t500 + thold}
+.meas tran outa_min_r500 min v(out_a) from={t500 + taz + 0.05u} to={t500 + tshs}
+.meas tran outa_late_max_r500 max v(out_a) from={t500 + tlate} to={t500 + tshs}
+.meas tran outa_late_min_r500 min v(out_a) from={t500 + tlate} to={t500 + tshs}
+.meas tran col_shr_rlag find v(col) at={tlag + tshr}
+.meas tran col_shs_rlag find v(col) at={tlag + tshs}
+.meas tran outa_shr_rlag find v(out_a) at={tlag + tshr}
+.meas tran outa_shs_rlag find v(out_a) at={tlag + tshs}
+.meas tran out_hold_rlag find v(out) at={tlag + thold}
+.meas tran outa_min_rlag min v(out_a) from={tlag + taz + 0.05u} to={tlag + tshs}
+.meas tran outa_late_max_rlag max v(out_a) from={tlag + tlate} to={tlag + tshs}
+.meas tran outa_late_min_rlag min v(out_a) from={tlag + tlate} to={tlag + tshs}
+.meas tran vclamp_v find v(vclamp) at={tfirst + thold}
 
 * the 500 e- packet in the photodiode, from just after the 250 e- row's transfer to just before its own
-.meas tran store_held_ke find v(xppd.store) at={t500 + 4.95u}
+.meas tran store_held_ke find v(xppd.store) at={t500 + ttx - 0.05u}
 .meas tran store_empty_ke find v(xppd.store) at={t250 + tgen - 0.05u}
 
 * follower terminal pairs over the whole run, power-up and SEL edges included

@@ -3,8 +3,8 @@
 * source raised until the sense node sits there.
 .control
 * sense-node level after reset, taken at the readout's SHR instant
-tran 5n 4.8u
-meas tran sn_reset_v find v(sn) at=4.8u
+tran 5n $&const.tshr
+meas tran sn_reset_v find v(sn) at=$&const.tshr
 set snreset = "$&sn_reset_v"
 alterparam snhold = $snreset
 alterparam rhold = 1e11
