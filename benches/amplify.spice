@@ -15,15 +15,18 @@ vtxls TXLS 0 {txlow}
 rtxl TXLS TXL 1k
 
 * pins held in the amplify configuration of the CDS interval: SEL and TRACK high, AZ and SHR open, SHS closed
-* RST and AZ fall as in the readout's row in the transient that finds the sense node's reset level.
+* In a transient the other pins run the readout's row from SEL rising, TX with its step and ramp.
 vsel SELS 0 {vdd33}
 vrstg RSTS 0 dc {rstlow} pwl(0 {vdd33} {trst} {vdd33} {trst + rstfall} {rstlow})
-vtx TXS 0 {txlow}
-vtrack TRACKS 0 {vdd33}
+vtx TXS 0 dc {txlow} pwl(0 {txlow} {ttx} {txlow} {ttx + tedge} {vdd33} {ttx + tedge + txwidth} {vdd33}
++ {ttx + 2*tedge + txwidth} {txramptop} {ttx + 2*tedge + txwidth + txramp} {txrampbottom}
++ {ttx + 3*tedge + txwidth + txramp} {txlow})
+vtrack TRACKS 0 dc {vdd33} pwl(0 {vdd33} {trackoff} {vdd33} {trackoff + tedge} 0 {trackon} 0
++ {trackon + tedge} {vdd33})
 rtrack TRACKS TRACK 1k
 vazs AZS 0 dc {azhold} pwl(0 {vdd} {taz} {vdd} {taz + tedge} 0)
-vshr SHRS 0 0
-vshs SHSS 0 {vdd}
+vshr SHRS 0 dc 0 pwl(0 {vdd} {tshr} {vdd} {tshr + tedge} 0)
+vshs SHSS 0 dc {vdd} pwl(0 {vdd} {tshs} {vdd} {tshs + tedge} 0)
 rsel SELS SEL 1k
 rrstg RSTS RST 1k
 rtx TXS TX 1k

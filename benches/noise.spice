@@ -1,9 +1,11 @@
-* hespix read noise estimate: .noise at the amplifier output in the amplify configuration
+* hespix read noise estimate: .noise at the amplifier output in the amplify configuration, the noise that AZ
+* freezes on the amplifier's inputs, and the row's own transfer of that charge to the CDS difference
 .include ../cells/hespix.spice
 .include ppd.spice
 
 .param vdd=1.8 vdd33=3.3
 .include amplify.spice
+.include noise_row.spice
 
 .control
 set wr_singlescale
@@ -22,6 +24,10 @@ op
 echo outa_op_v = $&v(out_a)
 echo sn_op_v = $&v(sn)
 echo col_op_v = $&v(col)
+* current that the hold resistor supplies to the sense node: its junctions' leakage
+let sn_leakage = -i(vsnhold)
+echo sn_leakage_a = $&sn_leakage
+echo sel_drain_v = $&v(xch.xpix.fd)
 
 * charge gain and closed-loop bandwidth from a current into the sense node
 * 30 kHz lies within 1% of the plateau at every corner, also at ss_hot, where the AZ hold level leaves
@@ -40,5 +46,28 @@ noise v(out_a) iq dec 100 1 100meg 1
 setplot previous
 wrdata noise_outa.dat onoise_spectrum
 wrdata noise_devices.dat all
+
+* The kit's fully-on SEL switch has a nan thermal spectrum. Its channel noise is a current across the
+* channel, so a unit current there gives its transfer to OUT_A, and the impedance at its drain gives its
+* conductance; the follower's drain in parallel is far higher.
+alter @iq[acmag] = 0
+alter @iselprobe[acmag] = 1
+ac dec 100 1 100meg
+let sel_outa_per_amp = mag(v(out_a))
+let sel_drain_ohm = real(v(xch.xpix.fd))
+wrdata noise_sel.dat sel_outa_per_amp sel_drain_ohm
+alter @iselprobe[acmag] = 0
+alter @iq[acmag] = 1
+
+* auto-zero configuration, AZ and SHR closed as in the row: noise across the amplifier's inputs, which
+* AZ falling freezes, each device apart so that the AZ switches' own kT/C can be left out
+alter vazs dc = $&vdd
+alter vshr dc = $&vdd
+alter cvrefstill = 1
+noise v(xch.xamp.inn,xch.xamp.inp) iq dec 20 1 10g 1
+setplot previous
+wrdata noise_autozero.dat all
 .endc
+
+.include noise_row_run.spice
 .end

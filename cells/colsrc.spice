@@ -11,8 +11,9 @@ xinvn SELB SEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference stack, always on
-* Both gates sit on ICOL. The cascode is a quarter as strong, so the lower
-* device runs at the edge of saturation and no separate cascode bias is needed.
+* Both gates sit on ICOL. The cascode is a quarter as strong, so no separate
+* cascode bias is needed. The lower device runs in deep triode (V_SD 52 mV at tt,
+* 47 mV at ss_cold), and so does the output's lower device.
 * L 2 um for output resistance and matching
 xref REFM ICOL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -559,3 +559,20 @@ before the channel had drained to the sense node. A slower ramp to the same leve
 at ff_hot a held 500 e- packet lost 2.65 e- against 1 e-, and OUT_A came within 2 mV of its limit. The ramp now
 runs on to -0.3 V at the old slope (120 ns), which gave 0.78 e- of lag at that crossing with every row held at the
 five corners and the seven other crossings (signoff sim of the readout, 2026-12-20).
+
+Row transfer of the auto-zero charge from an empty bench photodiode
+-------------------------------------------------------------------
+The noise bench's first row transient, which runs the readout's pins once from SEL rising, started with the
+bench photodiode empty and its gate overlap not fitted. The TX fall pushed about 1800 e- from the sense node back
+into the photodiode's store, the sense node rose by 76 mV, OUT_A went to 0.075 V before SHS, and a charge placed on
+INN read 834% of its settled step between SHR and SHS. Two rows now start from the store that the row before left,
+which is a steady dark row: at tt the store ends within 2 e- of where it started and OUT_A stays between 0.56 and
+0.61 V (signoff sim of the noise bench, 2026-12-20).
+
+The amplifier's frozen noise counted with the reference's
+---------------------------------------------------------
+The first estimate of the amplifier's noise frozen at auto-zero took the noise across the amplifier's inputs with
+only the two AZ switches left out. Most of what remained came from the VREF generator (72 uV of 134 uV at tt from
+one device), which is the source side of the network that the + input samples; the + input's kT/C already holds
+it, so it was counted twice, and that estimate read 1.09 e- at tt. VREF is now held still by a large capacitor for
+that run only, which leaves 113 uV across the inputs and 0.92 e- at tt.

@@ -1,9 +1,12 @@
 """Read-noise estimate of the column from the noise bench.
 
 ngspice has no periodic noise analysis, so this is an estimate. We weight the .noise spectrum at OUT_A by the
-CDS transfer function, add the kT/C of the clamp and hold capacitors and the auto-zero charge that has not
-settled when the clamp opens, and refer the sum to the sense node through the charge gain. Each device's own
-spectrum is weighted the same way, to rank the contributors.
+CDS transfer function and add the terms that .noise can't see: the kT/C of the clamp and hold capacitors, the
+shot noise of the sense node's dark current over the CDS interval, the SEL switch (whose spectrum the kit
+gives as nan), and the charge that AZ freezes on the amplifier's inputs, taken through the part of its
+settling that the row's own transient shows still to come when the clamp opens. The sum is referred to the
+sense node through the charge gain. Each device's own spectrum is weighted the same way, to rank the
+contributors.
 """
 
 import argparse
@@ -32,6 +35,21 @@ UNRESOLVED_SHARE = 0.02
 # the bench holds the sense node at its reset level through a resistor; further off than this, it did not
 SENSE_NODE_TOLERANCE = 2e-3
 
+# row transients: the INP step is read this long after the injected pulse ends, and again later to see that
+# it holds; the settled INN step must lie within this share of the charge over the feedback capacitor
+INPUT_STEP_DELAY = 2e-9
+INPUT_STEP_CHECK = 5e-9
+INPUT_STEP_DRIFT = 0.05
+FEEDBACK_TOLERANCE = 0.3
+# Before the charge the runs must agree within this share of the settled step, or they are not one row.
+ROW_AGREEMENT = 0.01
+
+# the integral over all frequencies must have converged: the last decade may add at most this share
+LAST_DECADE_SHARE = 0.1
+
+ROW_RUNS = ("base", "inn", "inp")
+ROW_NODES = ("v(out_a)", "v(xch.xamp.inn)", "v(xch.xamp.inp)")
+
 
 def cds_weighted_power(frequency, density, interval):
     """Integral of density(f)^2 * 4 sin^2(pi f T) df over the grid, in V^2.
@@ -52,6 +70,17 @@ def cds_weighted_power(frequency, density, interval):
     cosine = ((power_high * np.sin(omega * high) - power_low * np.sin(omega * low)) / omega
               + slope * (np.cos(omega * high) - np.cos(omega * low)) / omega**2)
     return float(np.sum(flat - 2 * cosine))
+
+
+def plain_power(frequency, density):
+    """Integral of density(f)^2 df over the grid in V^2, the power taken as linear in f between points."""
+    power = density**2
+    return float(np.sum(np.diff(frequency) * (power[:-1] + power[1:]) / 2))
+
+
+def dark_shot_electrons(current, interval):
+    """Shot noise in electrons rms of a dark current of either sign collected over the interval."""
+    return math.sqrt(abs(current) * interval / ELECTRON)
 
 
 def read_spectrum(path):
@@ -223,6 +252,121 @@ def follower_terms(frequency, devices, parts, column, interval):
             cds_weighted_power(frequency, terms["id"], interval))
 
 
+def read_row(path):
+    """Time and the amplifier's nodes of one row transient."""
+    columns = read_wrdata(path)
+    for name in ("time", *ROW_NODES):
+        if name not in columns:
+            raise MeasurementError(f"{path} has no {name} column")
+    if len(columns["time"]) < FEWEST_POINTS or not np.all(np.diff(columns["time"]) > 0):
+        raise MeasurementError(f"{path}: the times are too few or do not increase")
+    return columns
+
+
+def row_value(run, node, time):
+    if not run["time"][0] <= time <= run["time"][-1]:
+        raise MeasurementError(f"{time:g} s lies outside the row transient")
+    return float(np.interp(time, run["time"], run[node]))
+
+
+def row_transfers(run_dir, values):
+    """What reaches the CDS difference of a charge placed on INN and on INP shortly after AZ falls.
+
+    Three runs of the same dark row, without and with the charge, give OUT_A(tshs) - OUT_A(tshr) of the
+    charge alone, in V/C, and its share of the settled step. INP floats once AZ has fallen, so its own step
+    gives its capacitance.
+    """
+    runs = {name: read_row(Path(run_dir) / f"noise_row_{name}.dat") for name in ROW_RUNS}
+    charge, start, width = values["row_inject_c"], values["row_inject_s"], values["row_inject_width_s"]
+    shr, shs = values["row_tshr_s"], values["row_tshs_s"]
+    if charge <= 0 or width <= 0:
+        raise MeasurementError(f"the injected charge ({charge:g} C) or its width ({width:g} s) is not positive")
+    if not values["row_taz_s"] < start < shr < shs:
+        raise MeasurementError("the row's times are not AZ, the charge, SHR, SHS in that order")
+
+    def difference(name, node, time):
+        return row_value(runs[name], node, time) - row_value(runs["base"], node, time)
+
+    result = {}
+    for name in ("inn", "inp"):
+        settled = difference(name, "v(out_a)", shs)
+        if settled == 0:
+            raise MeasurementError(f"the charge on {name.upper()} did not move OUT_A")
+        if abs(difference(name, "v(out_a)", start)) > ROW_AGREEMENT * abs(settled):
+            raise MeasurementError(f"the {name} row and the dark row differ before the charge")
+        residue = settled - difference(name, "v(out_a)", shr)
+        result[f"{name}_transfer"] = abs(residue) / charge
+        result[f"{name}_transfer_pct"] = 100 * residue / settled
+        result[f"{name}_settled_v_per_c"] = abs(settled) / charge
+
+    step = difference("inp", "v(xch.xamp.inp)", start + width + INPUT_STEP_DELAY)
+    later = difference("inp", "v(xch.xamp.inp)", start + width + INPUT_STEP_CHECK)
+    if step <= 0 or abs(later - step) > INPUT_STEP_DRIFT * step:
+        raise MeasurementError(f"INP did not take a steady step from the charge ({step:g} V, then {later:g} V)")
+    result["inp_cap"] = charge / step
+    return result
+
+
+def autozero_amplifier_power(path, switches):
+    """Noise power across the amplifier's inputs in auto-zero, over all frequencies, less the AZ switches'.
+
+    switches are the device names of the switches that AZ opens; each must have a finite spectrum.
+    """
+    header, table = read_table(path)
+    if "onoise_spectrum" not in header:
+        raise MeasurementError(f"{path} has no onoise_spectrum column")
+    frequency, devices, _ = read_device_spectra(path)
+    total = table[:, header.index("onoise_spectrum")]
+    if not np.all(np.isfinite(total)) or np.any(total < 0):
+        raise MeasurementError(f"{path}: the total spectrum is not finite and positive")
+
+    power = total**2
+    for switch in switches:
+        columns = [column for column in devices if device_name(column) == switch]
+        if len(columns) != 1 or not np.all(np.isfinite(devices[columns[0]])):
+            raise MeasurementError(f"{path} has no finite spectrum of the AZ switch {switch}")
+        power = power - devices[columns[0]]**2
+    if np.any(power < -1e-6 * total**2):
+        raise MeasurementError(f"{path}: the AZ switches carry more noise than the total")
+    density = np.sqrt(np.clip(power, 0, None))
+
+    whole = plain_power(frequency, density)
+    last = frequency >= frequency[-1] / 10
+    if whole <= 0 or plain_power(frequency[last], density[last]) > LAST_DECADE_SHARE * whole:
+        raise MeasurementError(f"{path}: the noise across the inputs has not converged at {frequency[-1]:g} Hz")
+    return whole
+
+
+def autozero_switches(devices, amplifier):
+    """Devices of the amplifier whose gate is AZ: the feedback switch and the + input's reference switch."""
+    switches = sorted(name for name, (owner, _, _, gate, _, _) in devices.items()
+                      if owner == amplifier and gate.lower() == "az")
+    if len(switches) < 2:
+        raise MeasurementError(f"the netlist has {len(switches)} AZ switches in {amplifier}, not two")
+    return switches
+
+
+def sel_switch_spectrum(path, frequency, kelvin):
+    """Thermal noise density at OUT_A of the fully-on SEL switch, 4kT/R_on through its measured transfer.
+
+    Returns the density on the noise grid and R_on, the real part of the drain's impedance at the lowest
+    frequency.
+    """
+    columns = read_wrdata(path)
+    for name in ("frequency", "sel_outa_per_amp", "sel_drain_ohm"):
+        if name not in columns:
+            raise MeasurementError(f"{path} has no {name} column")
+    if columns["frequency"].shape != frequency.shape or not np.allclose(columns["frequency"], frequency, rtol=1e-6):
+        raise MeasurementError(f"{path} and the noise spectrum are on different frequencies")
+    resistance = float(columns["sel_drain_ohm"][0])
+    if resistance <= 0:
+        raise MeasurementError(f"the SEL switch's drain impedance is {resistance:g} Ohm")
+    transfer = columns["sel_outa_per_amp"]
+    if np.any(transfer < 0):
+        raise MeasurementError(f"{path}: the SEL switch's transfer is negative somewhere")
+    return math.sqrt(4 * BOLTZMANN * kelvin / resistance) * transfer, resistance
+
+
 def temperature_kelvin(environment):
     text = environment.get("SIGNOFF_TEMP")
     if text is None:
@@ -236,6 +380,9 @@ def temperature_kelvin(environment):
     return celsius + ZERO_CELSIUS
 
 
+ROW_VALUES = ["row_taz_s", "row_tshr_s", "row_tshs_s", "row_inject_s", "row_inject_width_s", "row_inject_c"]
+
+
 def figures(run_dir, kelvin, options):
     """Noise terms at OUT_A in uV rms, the same in electrons, their sum in electrons, and the devices' shares.
 
@@ -243,7 +390,8 @@ def figures(run_dir, kelvin, options):
     """
     run_dir = Path(run_dir)
     frequency, density = read_spectrum(run_dir / "noise_outa.dat")
-    values = read_log(run_dir / "run.log", ["outa_per_amp", "f_charge_hz", "f3db_hz", "sn_reset_v", "sn_op_v"])
+    values = read_log(run_dir / "run.log", ["outa_per_amp", "f_charge_hz", "f3db_hz", "sn_reset_v", "sn_op_v",
+                                            "sn_leakage_a", *ROW_VALUES])
     for name in ("outa_per_amp", "f_charge_hz", "f3db_hz"):
         if values[name] <= 0:
             raise MeasurementError(f"{name} = {values[name]:g} is not positive")
@@ -251,19 +399,46 @@ def figures(run_dir, kelvin, options):
         raise MeasurementError(f"the sense node sits at {values['sn_op_v']:g} V, not at its reset level of "
                                f"{values['sn_reset_v']:g} V")
     kt = BOLTZMANN * kelvin
+    devices_in_netlist = netlist_devices(options.netlist) if options.netlist else None
 
     # a current I at f carries a charge of I / (2 pi f)
     charge_gain = values["outa_per_amp"] * 2 * math.pi * values["f_charge_hz"] * ELECTRON
-    tau = 1 / (2 * math.pi * values["f3db_hz"])
+
+    # charge left on the inputs when AZ falls, through the row's own settling
+    row = row_transfers(run_dir, values)
+    feedback_error = row["inn_settled_v_per_c"] * options.feedback_cap - 1
+    if abs(feedback_error) > FEEDBACK_TOLERANCE:
+        raise MeasurementError(f"the settled INN step is {100 * feedback_error:+.0f}% off the charge over the "
+                               f"{options.feedback_cap:g} F feedback capacitor")
+    if devices_in_netlist is not None:
+        switches = autozero_switches(devices_in_netlist, options.amplifier)
+    else:
+        switches = [f"{options.amplifier}.xmaz", f"{options.amplifier}.xmref"]
+    amplifier_power = autozero_amplifier_power(run_dir / "noise_autozero.dat", switches)
+
+    sel_density, sel_resistance = sel_switch_spectrum(run_dir / "noise_sel.dat", frequency, kelvin)
+    sel_power = cds_weighted_power(frequency, sel_density, options.cds_interval)
+    dark_shot = dark_shot_electrons(values["sn_leakage_a"], options.cds_interval)
 
     terms = {
         "noise_ota_path": math.sqrt(cds_weighted_power(frequency, density, options.cds_interval)),
+        "sel_switch": math.sqrt(sel_power),
         "kTC_clamp": math.sqrt(kt / options.clamp_cap) / options.clamp_gain,
         "kTC_hold": math.sqrt(kt / options.hold_cap) / options.clamp_gain,
-        "az_residue": math.sqrt(kt * options.az_cap) / options.feedback_cap * math.exp(-options.az_to_shr / tau),
+        "az_residue": math.sqrt(kt * options.az_cap) * row["inn_transfer"],
+        "inp_residue": math.sqrt(kt * row["inp_cap"]) * row["inp_transfer"],
+        "az_amplifier": math.sqrt(amplifier_power) * options.az_cap * row["inn_transfer"],
+        "dark_shot": dark_shot * charge_gain,
     }
 
-    result = {"charge_gain_uv_per_e": charge_gain * 1e6}
+    result = {"charge_gain_uv_per_e": charge_gain * 1e6,
+              "sn_leakage_pa": values["sn_leakage_a"] * 1e12,
+              "inn_transfer_pct": row["inn_transfer_pct"],
+              "inp_transfer_pct": row["inp_transfer_pct"],
+              "inp_cap_pf": row["inp_cap"] * 1e12,
+              "az_cap_pf": options.az_cap * 1e12,
+              "autozero_inputs_uv": math.sqrt(amplifier_power) * 1e6,
+              "sel_on_ohm": sel_resistance}
     result.update({f"{name}_uv": volts * 1e6 for name, volts in terms.items()})
     result.update({f"{name}_e": volts / charge_gain for name, volts in terms.items()})
     result["read_noise_e"] = math.sqrt(sum((volts / charge_gain)**2 for volts in terms.values()))
@@ -283,8 +458,11 @@ def figures(run_dir, kelvin, options):
     result["follower_flicker_e"] = math.sqrt(flicker) / charge_gain
     result["follower_thermal_e"] = math.sqrt(thermal) / charge_gain
     result["devices_unresolved_pct"] = 100 * unresolved / total
-    if options.netlist:
-        ranked = merge_fingers(ranked, netlist_devices(options.netlist))
+    if devices_in_netlist is not None:
+        ranked = merge_fingers(ranked, devices_in_netlist)
+    ranked = sorted([*ranked, (f"SEL switch of {options.pixel}, 4kT/R_on", sel_power)],
+                    key=lambda pair: pair[1], reverse=True)
+    result["sel_switch_rank"] = 1 + [name for name, _ in ranked].index(f"SEL switch of {options.pixel}, 4kT/R_on")
     contributors = [(name, math.sqrt(power) / charge_gain) for name, power in ranked[:CONTRIBUTORS]]
     return result, contributors
 
@@ -303,8 +481,11 @@ def parse(argv):
     parser.add_argument("--clamp-cap", type=positive, default=2.5e-12, help="F")
     parser.add_argument("--hold-cap", type=positive, default=0.5e-12, help="F, hold plus ADC sampling")
     parser.add_argument("--az-cap", type=positive, default=1.75e-12, help="F, on the summing node at auto-zero")
-    parser.add_argument("--feedback-cap", type=positive, default=100e-15, help="F")
-    parser.add_argument("--az-to-shr", type=positive, default=1.4e-6, help="s, from AZ falling to SHR falling")
+    parser.add_argument("--feedback-cap", type=positive, default=100e-15,
+                        help="F, against which the settled step of the charge on INN is checked")
+    parser.add_argument("--az-to-shr", type=positive,
+                        help="s, no longer used: the row transient gives the settling from AZ to SHR")
+    parser.add_argument("--amplifier", default="xch.xamp", help="instance path of the column amplifier")
     parser.add_argument("--clamp-gain", type=positive, default=0.78, help="OUT_A to OUT")
     parser.add_argument("--pixel", default="xch.xpix", help="instance path of the selected pixel")
     parser.add_argument("--follower-model", default="sky130_fd_pr__pfet_01v8", help="kit model of the pixel follower")
@@ -322,7 +503,10 @@ def main(argv=None, environment=None):
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
-    print("read noise estimate from .noise weighted by the CDS transfer function, with sampled kT/C terms")
+    print("read noise estimate from .noise weighted by the CDS transfer function, with sampled kT/C terms, "
+          "dark-current shot noise and the auto-zero charge through the row's own settling")
+    if options.az_to_shr is not None:
+        print("note: --az-to-shr is not used; the row transient gives the settling from AZ to SHR")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for rank, (device, electrons) in enumerate(contributors, 1):
