@@ -483,8 +483,6 @@ def parse(argv):
     parser.add_argument("--az-cap", type=positive, default=1.75e-12, help="F, on the summing node at auto-zero")
     parser.add_argument("--feedback-cap", type=positive, default=100e-15,
                         help="F, against which the settled step of the charge on INN is checked")
-    parser.add_argument("--az-to-shr", type=positive,
-                        help="s, no longer used: the row transient gives the settling from AZ to SHR")
     parser.add_argument("--amplifier", default="xch.xamp", help="instance path of the column amplifier")
     parser.add_argument("--clamp-gain", type=positive, default=0.78, help="OUT_A to OUT")
     parser.add_argument("--pixel", default="xch.xpix", help="instance path of the selected pixel")
@@ -505,8 +503,6 @@ def main(argv=None, environment=None):
 
     print("read noise estimate from .noise weighted by the CDS transfer function, with sampled kT/C terms, "
           "dark-current shot noise and the auto-zero charge through the row's own settling")
-    if options.az_to_shr is not None:
-        print("note: --az-to-shr is not used; the row transient gives the settling from AZ to SHR")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for rank, (device, electrons) in enumerate(contributors, 1):
