@@ -128,14 +128,25 @@ vdrain_probe DRAIN_PROBE 0 0
 vreset_probe RESET_PROBE 0 0
 vlevel_probe LEVEL_PROBE 0 0
 
-* PD's own leakage, in A
+* PD's own leakage
 * The drawn diffusion's junction leaks 0.55 pA at ss_hot and ff_hot, whose
 * electrons the store counted as dark charge (Design failures, "Drawn
 * photodiode junction leaking into the store"); a pinned photodiode's edge has
-* no such junction. The bench measures the DC current at PD at the pinned level
-* with the channel off and sets it here. The off channel's own current, which
-* the retention row judges, still reaches the store.
-vleakage LEAKAGE 0 0
+* no such junction. The bench measures the DC current at PD with the channel off
+* at the pinned level and 10 and 20 mV above it and sets a + b*u + c*u*u here,
+* with u = v(PD) - vpin held within those levels. A nearly empty store lets PD
+* sit 6 to 13 mV above vpin, where the junction leaks 5 fA more at ff_hot than
+* at vpin; supplied as a constant from vpin, that difference reached the store
+* as 0.03 e- per us (Design failures, "Bench photodiode leakage taken at the
+* pinned level only"). The off channel's own current, which the retention row
+* judges, still reaches the store. LEAKAGEA, LEAKAGEB and LEAKAGEC hold a, b
+* and c in fA, fA/V and fA/V^2; LEAKAGERANGE holds the highest level in V.
+vleakagea LEAKAGEA 0 0
+vleakageb LEAKAGEB 0 0
+vleakagec LEAKAGEC 0 0
+vleakagerange LEAKAGERANGE 0 0
+bheld HELD 0 v = min(max(v(PD) - {vpin}, 0), v(LEAKAGERANGE))
+bleakage LEAKAGE 0 v = 1e-15*(v(LEAKAGEA) + v(LEAKAGEB)*v(HELD) + v(LEAKAGEC)*v(HELD)*v(HELD))
 
 * current from PD into the reservoir, measured for the bench's overlap, own capacitance and leakage
 * An empty photodiode floats, so the bench holds PD with chold while it

@@ -8,7 +8,9 @@
 * row timing
 * The first SEL waits 60 us for the column and its filtered source to come up after power-up: with 14 us the
 * filtered gate was still settling at ss_cold in the warm-up rows, and the steady dark row was not steady.
-.param twarm=60u nwarm=4 tpause=20u
+* The pause stands for a short exposure with SEL low, long enough that the first dark row shows what the
+* photodiode's store gains at 105 C: 0.03 e- per us, found in the bench photodiode, read 6.5 e- over 200 us.
+.param twarm=60u nwarm=4 tpause=200u
 .param tfirst={twarm + nwarm*trow + tpause}
 .param t50={tfirst + trow} t250={tfirst + 2*trow} t500={tfirst + 3*trow} tlag={tfirst + 4*trow}
 .param tend={tfirst + 5*trow}
@@ -78,7 +80,8 @@ xppd PD PPDQ ppd
 vq PPDQ 0 PWL(0 0 {tfirst + tgen} 0 {tfirst + tgen + 0.2u} 0.05 {t50 + tgen} 0.05 {t50 + tgen + 0.2u} 0.3
 + {t250 + tgen} 0.3 {t250 + tgen + 0.2u} 0.8)
 
-* array leakage during the pause, raised so that 20 us stands for a long exposure at 105 C
+* array leakage during the pause, far above what the array's junctions draw at 105 C, which the column clamp
+* must hold against while SEL is low; COL settles on it within 3 us, so the pause's length does not change it
 ileak COL 0 PWL(0 0 {twarm + nwarm*trow} 0 {twarm + nwarm*trow + 0.1u} 100n {tfirst - 0.1u} 100n {tfirst} 0)
 
 * an unselected pixel's photodiode overflowing into its sense node
@@ -133,16 +136,21 @@ foreach shift 0 0.5 1 0.25
   alter @vtx[acmag] = 1
 end
 alter @vtx[acmag] = 0
-* DC current at PD at the pinned level: PD is the reservoir's level plus the shift
+* DC current at PD at the pinned level and 10 and 20 mV above it, and 5 mV above it to check the fit: PD is the
+* reservoir's level plus the shift
 alter v.xppd.vsense dc = 0
 op
 let pinning = const.vpin - v(xppd.reservoir)
-alter v.xppd.vsense dc = $&pinning
-op
-let leakage = i(v.xppd.vsense)
-set leakage = "$&leakage"
-let pinned = v(pd) - const.vpin
-set leakage_level = "$&pinned"
+set pinning = "$&pinning"
+foreach above 0 0.01 0.02 0.005
+  let shift = $pinning + $above
+  alter v.xppd.vsense dc = $&shift
+  op
+  let leakage = i(v.xppd.vsense)
+  set leakage$above = "$&leakage"
+  let lift = v(pd) - const.vpin
+  set leakage_lift$above = "$&lift"
+end
 alter v.xppd.vsense dc = 0
 op
 foreach net sense drain reset level
@@ -222,7 +230,26 @@ if excess gt 0
   alter v.xppd.vcrossing dc = low
   let own_supplied_ff = excess*1e15
 end
-alter v.xppd.vleakage dc = $leakage
+* leakage a + b*u + c*u*u through the three levels, u the lift above the pinned level
+let raised = vector(4)
+let raised[0] = $leakage_lift0
+let raised[1] = $leakage_lift0.01
+let raised[2] = $leakage_lift0.02
+let raised[3] = $leakage_lift0.005
+let leak = vector(4)
+let leak[0] = $leakage0
+let leak[1] = $leakage0.01
+let leak[2] = $leakage0.02
+let leak[3] = $leakage0.005
+let leak_first = (leak[1] - leak[0])/(raised[1] - raised[0])
+let leakage_c = ((leak[2] - leak[1])/(raised[2] - raised[1]) - leak_first)/(raised[2] - raised[0])
+let leakage_b = leak_first - leakage_c*(raised[0] + raised[1])
+let leakage_a = leak[0] - leakage_b*raised[0] - leakage_c*raised[0]*raised[0]
+let leakage_check = leak[3] - leakage_a - leakage_b*raised[3] - leakage_c*raised[3]*raised[3]
+alter v.xppd.vleakagea dc = leakage_a*1e15
+alter v.xppd.vleakageb dc = leakage_b*1e15
+alter v.xppd.vleakagec dc = leakage_c*1e15
+alter v.xppd.vleakagerange dc = raised[2]
 alter c.xppd.csense_pin = -($coupling_sense)
 alter c.xppd.cdrain_pin = -($coupling_drain)
 alter c.xppd.creset_pin = -($coupling_reset)
@@ -240,10 +267,12 @@ let coupling_level_ff = $coupling_level*1e15
 echo own_pinned_ff = $&own_pinned_ff
 echo own_check_af = $&own_check_af
 echo own_supplied_ff = $&own_supplied_ff
-let leakage_fa = $leakage*1e15
-let leakage_level_mv = $leakage_level*1e3
+let leakage_fa = leakage_a*1e15
+let leakage_slope_fa_per_mv = leakage_b*1e12
+let leakage_check_fa = leakage_check*1e15
 echo leakage_fa = $&leakage_fa
-echo leakage_level_mv = $&leakage_level_mv
+echo leakage_slope_fa_per_mv = $&leakage_slope_fa_per_mv
+echo leakage_check_fa = $&leakage_check_fa
 echo coupling_sense_ff = $&coupling_sense_ff
 echo coupling_drain_ff = $&coupling_drain_ff
 echo coupling_reset_ff = $&coupling_reset_ff
@@ -253,10 +282,18 @@ run
 quit
 .endc
 
+* OUT_A's approach to the clamp: three samples ttail apart before SHR falls and one at it, the first 0.2 us after
+* AZ falls, once the amplifier's fast step after AZ has passed
+.param ttail={(tshr - taz - 0.2u)/3}
+.meas tran tail_spacing_s param='ttail'
+
 * samples at the clamp (SHR falling) and signal (SHS falling) instants of each row
 * the last warm-up row is the steady dark row, read before the pause; the row after 500 e- is dark
 .meas tran col_shr_warm find v(col) at={twarm + (nwarm - 1)*trow + tshr}
 .meas tran col_shs_warm find v(col) at={twarm + (nwarm - 1)*trow + tshs}
+.meas tran outa_tail1_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshr - 3*ttail}
+.meas tran outa_tail2_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshr - 2*ttail}
+.meas tran outa_tail3_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshr - 1*ttail}
 .meas tran outa_shr_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshr}
 .meas tran outa_shs_warm find v(out_a) at={twarm + (nwarm - 1)*trow + tshs}
 .meas tran out_hold_warm find v(out) at={twarm + (nwarm - 1)*trow + thold}
@@ -265,6 +302,9 @@ quit
 .meas tran outa_late_min_warm min v(out_a) from={twarm + (nwarm - 1)*trow + tlate} to={twarm + (nwarm - 1)*trow + tshs}
 .meas tran col_shr_r0 find v(col) at={tfirst + tshr}
 .meas tran col_shs_r0 find v(col) at={tfirst + tshs}
+.meas tran outa_tail1_r0 find v(out_a) at={tfirst + tshr - 3*ttail}
+.meas tran outa_tail2_r0 find v(out_a) at={tfirst + tshr - 2*ttail}
+.meas tran outa_tail3_r0 find v(out_a) at={tfirst + tshr - 1*ttail}
 .meas tran outa_shr_r0 find v(out_a) at={tfirst + tshr}
 .meas tran outa_shs_r0 find v(out_a) at={tfirst + tshs}
 .meas tran out_hold_r0 find v(out) at={tfirst + thold}
@@ -273,6 +313,9 @@ quit
 .meas tran outa_late_min_r0 min v(out_a) from={tfirst + tlate} to={tfirst + tshs}
 .meas tran col_shr_r50 find v(col) at={t50 + tshr}
 .meas tran col_shs_r50 find v(col) at={t50 + tshs}
+.meas tran outa_tail1_r50 find v(out_a) at={t50 + tshr - 3*ttail}
+.meas tran outa_tail2_r50 find v(out_a) at={t50 + tshr - 2*ttail}
+.meas tran outa_tail3_r50 find v(out_a) at={t50 + tshr - 1*ttail}
 .meas tran outa_shr_r50 find v(out_a) at={t50 + tshr}
 .meas tran outa_shs_r50 find v(out_a) at={t50 + tshs}
 .meas tran out_hold_r50 find v(out) at={t50 + thold}
@@ -281,6 +324,9 @@ quit
 .meas tran outa_late_min_r50 min v(out_a) from={t50 + tlate} to={t50 + tshs}
 .meas tran col_shr_r250 find v(col) at={t250 + tshr}
 .meas tran col_shs_r250 find v(col) at={t250 + tshs}
+.meas tran outa_tail1_r250 find v(out_a) at={t250 + tshr - 3*ttail}
+.meas tran outa_tail2_r250 find v(out_a) at={t250 + tshr - 2*ttail}
+.meas tran outa_tail3_r250 find v(out_a) at={t250 + tshr - 1*ttail}
 .meas tran outa_shr_r250 find v(out_a) at={t250 + tshr}
 .meas tran outa_shs_r250 find v(out_a) at={t250 + tshs}
 .meas tran out_hold_r250 find v(out) at={t250 + thold}
@@ -289,6 +335,9 @@ quit
 .meas tran outa_late_min_r250 min v(out_a) from={t250 + tlate} to={t250 + tshs}
 .meas tran col_shr_r500 find v(col) at={t500 + tshr}
 .meas tran col_shs_r500 find v(col) at={t500 + tshs}
+.meas tran outa_tail1_r500 find v(out_a) at={t500 + tshr - 3*ttail}
+.meas tran outa_tail2_r500 find v(out_a) at={t500 + tshr - 2*ttail}
+.meas tran outa_tail3_r500 find v(out_a) at={t500 + tshr - 1*ttail}
 .meas tran outa_shr_r500 find v(out_a) at={t500 + tshr}
 .meas tran outa_shs_r500 find v(out_a) at={t500 + tshs}
 .meas tran out_hold_r500 find v(out) at={t500 + thold}
@@ -297,6 +346,9 @@ quit
 .meas tran outa_late_min_r500 min v(out_a) from={t500 + tlate} to={t500 + tshs}
 .meas tran col_shr_rlag find v(col) at={tlag + tshr}
 .meas tran col_shs_rlag find v(col) at={tlag + tshs}
+.meas tran outa_tail1_rlag find v(out_a) at={tlag + tshr - 3*ttail}
+.meas tran outa_tail2_rlag find v(out_a) at={tlag + tshr - 2*ttail}
+.meas tran outa_tail3_rlag find v(out_a) at={tlag + tshr - 1*ttail}
 .meas tran outa_shr_rlag find v(out_a) at={tlag + tshr}
 .meas tran outa_shs_rlag find v(out_a) at={tlag + tshs}
 .meas tran out_hold_rlag find v(out) at={tlag + thold}
@@ -308,6 +360,9 @@ quit
 * the 500 e- packet in the photodiode, from just after the 250 e- row's transfer to just before its own
 .meas tran store_held_ke find v(xppd.store) at={t500 + ttx - 0.05u}
 .meas tran store_empty_ke find v(xppd.store) at={t250 + tgen - 0.05u}
+* the dark store from just after the last warm-up row's transfer, over the pause, to just before the first row's
+.meas tran store_warm_ke find v(xppd.store) at={twarm + (nwarm - 1)*trow + tgen - 0.05u}
+.meas tran store_first_ke find v(xppd.store) at={tfirst + ttx - 0.05u}
 
 * follower terminal pairs over the whole run, power-up and SEL edges included
 .meas tran pair_sel_gs_min min par('v(sn)-v(col)')

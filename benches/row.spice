@@ -10,11 +10,14 @@
 .param txlow=-1.75 rstlow=-0.2
 
 * edges
-.param trow=8.5u tedge=20n
+.param trow=9.3u tedge=20n
 
 * phases
 * RST falls over 0.2 us to keep its channel charge off the sense node, and rises again just after SEL falls.
-.param trst=0.6u rstfall=0.2u taz=3.4u tshr=4.8u ttx=5u tshs=7.8u tsel=8u
+* AZ falls once the column has settled from RST. From then until SHR falls, OUT_A settles on the charge frozen
+* at AZ while it drives the clamp capacitor, with a time constant of up to 0.7 us (ss_hot); 2.2 us lets more than
+* three of them pass at every corner before the clamp samples, where 1.4 us left 1.2 to 1.5 with the 3.5 pF clamp.
+.param trst=0.6u rstfall=0.2u taz=3.4u tshr=5.6u ttx=5.8u tshs=8.6u tsel=8.8u
 .param trstrise={tsel + 50n}
 
 * TX fall: 40 ns high, then a fast step to txramptop, a slow ramp to txrampbottom, and a fast step to txlow.
@@ -26,8 +29,8 @@
 .param txwidth=40n txramptop=0.9 txrampbottom=-0.3 txramp=120n
 
 * The amplifier's input is held from just after SHR until 0.3 us after TX has reached its low level. The clamp
-* lets go of COL while the TX ramp still lifts the sense node, so COL overshoots and is still 10 mV high at
-* 5.3 us (ff_hot, extracted blocks); at 5.5 us it is within 3 mV.
+* lets go of COL while the TX ramp still lifts the sense node, so COL overshoots and is still 10 mV high 0.3 us
+* after TX rises (ff_hot, extracted blocks); 0.5 us after it, it is within 3 mV.
 .param trackoff={tshr + 0.1u} trackon={ttx + 0.5u}
 
 * OUT holds the sample once SHS has fallen; OUT_A is judged over the last 200 ns before SHS

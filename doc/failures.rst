@@ -559,3 +559,23 @@ before the channel had drained to the sense node. A slower ramp to the same leve
 at ff_hot a held 500 e- packet lost 2.65 e- against 1 e-, and OUT_A came within 2 mV of its limit. The ramp now
 runs on to -0.3 V at the old slope (120 ns), which gave 0.78 e- of lag at that crossing with every row held at the
 five corners and the seven other crossings (signoff sim of the readout, 2026-12-20).
+
+Clamp capacitor cut without a longer approach to the clamp
+----------------------------------------------------------
+With the clamp capacitor cut from 3.5 to 1 pF and the 8.5 us row kept, OUT_A's time constant between AZ falling
+and SHR falling fell only from 0.92 to 0.66 us at ss_cold (0.69 us at ss_hot), so the 1.4 us between them was
+still only 2.0 to 2.1 time constants, not three (readout bench, extracted blocks, signoff sim of 2026-12-20). The
+amplifier's own closed-loop pole with its 0.5 pF load carries most of the time constant; a 100 pF capacitor on
+VCLAMP, as a trial, took it only to 0.62 us at ss_cold. AZ still falls at 3.4 us, and SHR and everything after it
+now come 0.8 us later, in a 9.3 us row, so that 2.2 us pass between AZ and SHR.
+
+Bench photodiode leakage taken at the pinned level only
+-------------------------------------------------------
+After a 200 us pause the first dark row read 6.5 e- at ff_hot. The dark store gained 0.033 e- per us (5.3 fA)
+through the whole pause, and the off transfer gate was not the path: at ff_hot the DC current at PD is the same
+with TX at -1, -1.75 and -2.5 V within 0.03 fA, and it does not change with the sense node's level. A nearly empty
+store holds PD 6.2 mV above the pinned level, where the drawn diffusion's junction leaks 5 fA more than at the
+pinned level, and the bench supplied the junction's current as a constant measured at the pinned level, so the
+difference reached the store. The bench now measures the current at the pinned level and 10 and 20 mV above it
+and supplies it as a quadratic in PD's level (within 0.04 fA of a fourth level at 5 mV, ff_hot); the store then
+gains 0.04 e- over the pause at ff_hot and the first row reads 0.12 e-.

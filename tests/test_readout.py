@@ -1,5 +1,6 @@
 """Readout figures on bench logs with chosen values."""
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -15,9 +16,18 @@ CONVERSION_GAIN = 50e-6
 GAINS = {"r50": 16 * 0.99, "r250": 16 * 1.02, "r500": 16 * 0.965}
 PACKETS = {"warm": 0, "r0": 10, "r50": 50, "r250": 250, "r500": 500, "rlag": -4}
 PEDESTAL = 2e-3
+# OUT_A's approach to the clamp: a decaying exponential on a drift, sampled TAIL_SPACING apart before SHR
+TAIL_SPACING = 0.4e-6
+APPROACH = {"tau": 0.5e-6, "tail": -0.4e-3, "drift": 0.2e3}
 
 
-def bench_values(gains=GAINS, pairs=None):
+def approach_samples(tau, tail, drift, shr=0.45):
+    """OUT_A at 3, 2 and 1 spacings before SHR: it still has tail volts to go at SHR, and drifts by drift V/s."""
+    return {n: shr + tail * (1 - math.exp((4 - n) * TAIL_SPACING / tau)) - drift * (4 - n) * TAIL_SPACING
+            for n in (1, 2, 3)}
+
+
+def bench_values(gains=GAINS, pairs=None, approaches=None):
     """Values a readout deck would print for a 50 uV/e- pixel and the given column gains.
 
     Every row moves the column by a 2 mV dark pedestal plus its packet; the first row after the pause reads
@@ -36,14 +46,17 @@ def bench_values(gains=GAINS, pairs=None):
         values[f"outa_min_{row}"] = 0.44
         values[f"outa_late_max_{row}"] = 0.45 + output
         values[f"outa_late_min_{row}"] = 0.45 + output - 0.5e-3
+        for n, level in approach_samples(**(approaches or {}).get(row, APPROACH)).items():
+            values[f"outa_tail{n}_{row}"] = level
 
     for index, pair in enumerate(PAIRS):
         values[f"{pair}_min"] = -0.1 * index
         values[f"{pair}_max"] = 1.0 + 0.02 * index
     values.update(pairs or {})
 
-    # 499.5 e- of the 500 e- packet still in the photodiode at its transfer
-    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5025, store_empty_ke=0.003, sn_min_v=0.12)
+    # 499.5 e- of the 500 e- packet still in the photodiode at its transfer; the dark store gains 1.5 e- over the pause
+    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5025, store_empty_ke=0.003, sn_min_v=0.12,
+                  store_warm_ke=0.002, store_first_ke=0.0035, tail_spacing_s=TAIL_SPACING)
     return values
 
 
@@ -81,6 +94,37 @@ def test_first_row_and_lag():
     assert result["lag_e"] == pytest.approx(-4.0, rel=1e-6)
 
 
+def test_approach_to_the_clamp():
+    result = run(bench_values())
+    assert result["outa_tau_us"] == pytest.approx(0.5, rel=1e-6)
+    assert result["outa_tail_mv"] == pytest.approx(-0.4, rel=1e-6)
+    assert result["dark_store_e"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_slowest_approach_and_largest_tail():
+    approaches = {"r250": {"tau": 0.8e-6, "tail": 0.3e-3, "drift": 0.0},
+                  "rlag": {"tau": 0.4e-6, "tail": 0.9e-3, "drift": -0.5e3}}
+    result = run(bench_values(approaches=approaches))
+    assert result["outa_tau_us"] == pytest.approx(0.8, rel=1e-6)
+    assert result["outa_tail_mv"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_dark_store_loss_is_negative():
+    values = bench_values()
+    values["store_first_ke"] = 0.0005
+    assert run(values)["dark_store_e"] == pytest.approx(-1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("samples", [(0.4510, 0.4509, 0.4506), (0.4506, 0.4501, 0.4503), (0.45, 0.45, 0.45)],
+                         ids=["accelerating", "ringing", "still"])
+def test_approach_that_does_not_decay_fails(samples):
+    values = bench_values()
+    for n, level in zip((1, 2, 3), samples):
+        values[f"outa_tail{n}_r50"] = level
+    with pytest.raises(MeasurementError, match="time constant is undefined"):
+        run(values)
+
+
 def test_no_conversion_gain_fails():
     values = bench_values()
     values["col_shs_r500"] = values["col_shs_warm"]
@@ -113,6 +157,8 @@ def test_swapped_output_edges_give_huge_gain_error():
     for row in ROWS:
         shr, shs = f"outa_shr_{row}", f"outa_shs_{row}"
         values[shr], values[shs] = values[shs], values[shr]
+        for n in (1, 2, 3):
+            values[f"outa_tail{n}_{row}"] += values[shr] - values[shs]
     assert run(values)["gain_error_pct"] > 190
 
 
