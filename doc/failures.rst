@@ -1,6 +1,5 @@
 Design failures
-===============
-
+========
 Each entry is a design attempt that failed on the way, with its cause and the fix that is now in the design.
 The figures are from the schematics. The earlier entries come from plain ngspice runs at block level; the later
 ones from `signoff sim` runs of the benches they name, and those on drawn blocks say so.
@@ -576,3 +575,23 @@ only the two AZ switches left out. Most of what remained came from the VREF gene
 one device), which is the source side of the network that the + input samples; the + input's kT/C already holds
 it, so it was counted twice, and that estimate read 1.09 e- at tt. VREF is now held still by a large capacitor for
 that run only, which leaves 113 uV across the inputs and 0.92 e- at tt.
+
+Clamp capacitor cut without a longer approach to the clamp
+----------------------------------------------------------
+With the clamp capacitor cut from 3.5 to 1 pF and the 8.5 us row kept, OUT_A's time constant between AZ falling
+and SHR falling fell only from 0.92 to 0.66 us at ss_cold (0.69 us at ss_hot), so the 1.4 us between them was
+still only 2.0 to 2.1 time constants, not three (readout bench, extracted blocks, signoff sim of 2026-12-20). The
+amplifier's own closed-loop pole with its 0.5 pF load carries most of the time constant; a 100 pF capacitor on
+VCLAMP, as a trial, took it only to 0.62 us at ss_cold. AZ still falls at 3.4 us, and SHR and everything after it
+now come 0.8 us later, in a 9.3 us row, so that 2.2 us pass between AZ and SHR.
+
+Bench photodiode leakage taken at the pinned level only
+-------------------------------------------------------
+After a 200 us pause the first dark row read 6.5 e- at ff_hot. The dark store gained 0.033 e- per us (5.3 fA)
+through the whole pause, and the off transfer gate was not the path: at ff_hot the DC current at PD is the same
+with TX at -1, -1.75 and -2.5 V within 0.03 fA, and it does not change with the sense node's level. A nearly empty
+store holds PD 6.2 mV above the pinned level, where the drawn diffusion's junction leaks 5 fA more than at the
+pinned level, and the bench supplied the junction's current as a constant measured at the pinned level, so the
+difference reached the store. The bench now measures the current at the pinned level and 10 and 20 mV above it
+and supplies it as a quadratic in PD's level (within 0.04 fA of a fourth level at 5 mV, ff_hot); the store then
+gains 0.04 e- over the pause at ff_hot and the first row reads 0.12 e-.
