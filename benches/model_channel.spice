@@ -1,6 +1,13 @@
 * hespix model: the channel's own figures at one corner, after reset_hold.spice and az_hold.spice
 * The deck that includes it reads the follower's current afterwards, since only it knows the device's name.
 
+* row times for the auto-zero residue
+.csparam taz={taz} tshs={tshs} vdd={vdd}
+
+* unit currents into the amplifier's inputs, for the row's settling after AZ falls
+iinnprobe 0 xch.xamp.inn dc 0 ac 0
+iinpprobe 0 xch.xamp.inp dc 0 ac 0
+
 .control
 alter vazs dc = $high
 op
@@ -8,6 +15,9 @@ echo sn_op_v = $&v(sn)
 echo col_op_v = $&v(col)
 echo pd_op_v = $&v(pd)
 echo drain_op_v = $&v(xch.xpix.fd)
+* current that the hold resistor supplies to the sense node: its junctions' leakage
+let sn_leakage = -i(vsnhold)
+echo sn_leakage_a = $&sn_leakage
 set sn_rest = "$&v(sn)"
 set col_rest = "$&v(col)"
 
@@ -50,6 +60,39 @@ alter @iq[acmag] = 1
 noise v(out_a) iq dec 50 1 100meg 1
 setplot previous
 wrdata model_noise.dat all
+
+* Row between AZ and SHR: AZ open and SHR closed, so OUT_A also drives the CDS clamp. A current into the
+* - input, then into the held + input, gives the settled step per charge at OUT_A from the plateau of
+* |OUT_A| f, and the corner of each response. The plateau is the peak: the AZ switch at its hold level rolls
+* the response off below a few kHz. The - input's response has a shelf above its corner, where the charge
+* reaches OUT_A through Cf faster than the loop, so its corner lies above the + input's.
+echo row_taz_s = $&const.taz
+echo row_tshr_s = $&const.tshr
+echo row_tshs_s = $&const.tshs
+alter vshr dc = $&const.vdd
+alter @iq[acmag] = 0
+alter @iinnprobe[acmag] = 1
+ac dec 50 100 100meg
+let inn_response = mag(v(out_a)) * frequency
+let inn_plateau = vecmax(inn_response)
+echo row_inn_plateau = $&inn_plateau
+let corner_level = inn_plateau * 0.7071
+meas ac row_corner_hz when inn_response=$&corner_level fall=last
+alter @iinnprobe[acmag] = 0
+alter @iinpprobe[acmag] = 1
+ac dec 50 100 100meg
+let inp_response = mag(v(out_a)) * frequency
+let inp_plateau = vecmax(inp_response)
+echo row_inp_plateau = $&inp_plateau
+let corner_level = inp_plateau * 0.7071
+meas ac row_inp_corner_hz when inp_response=$&corner_level fall=last
+* The + input's capacitance as its switch opens, at 10 MHz: above the loop's corner, which bootstraps the
+* input device's gate at low frequency (0.45 against 0.49 pF at tt), and below the switch's own.
+let inp_node_response = mag(v(xch.xamp.inp)) * frequency
+meas ac row_inp_node_hf find inp_node_response at=10meg
+alter @iinpprobe[acmag] = 0
+alter @iq[acmag] = 1
+alter vshr dc = 0
 
 * 500 e- drawn out of the sense node in 100 ns, COL read 3 us later against a run without it
 alter @iq[pulse] = [ 0 -0.801n 1u 1n 1n 99n 1 ]

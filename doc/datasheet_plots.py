@@ -28,7 +28,8 @@ ELECTRONS = (0, 50, 250, 500)
 READ_NOISE_LIMIT = 5.0
 BUDGET_TERMS = (("budget_flicker_e", "follower 1/f"), ("budget_thermal_e", "follower thermal"),
                 ("budget_amplifier_e", "amplifier thermal"), ("budget_clamp_e", "clamp kT/C"),
-                ("budget_hold_e", "hold kT/C"))
+                ("budget_hold_e", "hold kT/C"), ("budget_dark_e", "sense-node dark shot"),
+                ("budget_residue_e", "auto-zero kT/C residue"))
 SIZE = (6.4, 4.2)
 DPI = 100
 STYLE = {"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7, "axes.grid": True, "grid.alpha": 0.3,
@@ -207,8 +208,7 @@ def plot_noise_budget(run, table, footer, out):
         if not math.isclose(bench, reported, rel_tol=TABLE_TOLERANCE):
             raise MeasurementError(f"read noise at {corner}: {bench_path} gives {bench:.6g} e-, {table_path} "
                                    f"{reported:.6g} e-")
-        legend["noise bench: .noise x CDS |H|^2 + kT/C"] = axes.plot(position + 0.38, bench, marker="D",
-                                                                     color="black", linestyle="none")[0]
+        legend["noise bench"] = axes.plot(position + 0.38, bench, marker="D", color="black", linestyle="none")[0]
         axes.text(position + 0.38, bench + 0.12, f"{bench:.2f}", ha="center", fontsize=7)
 
     legend[f"limit {READ_NOISE_LIMIT:g} e-"] = axes.axhline(READ_NOISE_LIMIT, color="red", linestyle="--",
@@ -217,8 +217,9 @@ def plot_noise_budget(run, table, footer, out):
     axes.set_xlim(-0.5, len(CORNERS) - 0.3)
     axes.set_ylim(0, READ_NOISE_LIMIT * 1.35)
     axes.set_ylabel("input-referred read noise (e- rms)")
-    axes.set_title("Read noise estimates by corner: model budget (bars, terms in quadrature,\n"
-                   "segments in proportion to noise power) and the sign-off noise bench (diamonds)")
+    axes.set_title("Read noise estimates by corner: model budget (bars, terms in quadrature, segments in\n"
+                   "proportion to noise power) and the sign-off noise bench (diamonds), which also holds\n"
+                   "the amplifier's own noise frozen at auto-zero, left out of the model")
     axes.legend(legend.values(), legend.keys(), loc="upper left", ncol=3)
     save(figure, out, "plot_noise_budget.png")
 

@@ -576,3 +576,14 @@ only the two AZ switches left out. Most of what remained came from the VREF gene
 one device), which is the source side of the network that the + input samples; the + input's kT/C already holds
 it, so it was counted twice, and that estimate read 1.09 e- at tt. VREF is now held still by a large capacitor for
 that run only, which leaves 113 uV across the inputs and 0.92 e- at tt.
+
+The model's auto-zero residue on one time constant
+--------------------------------------------------
+The model first took OUT_A's time constant in the row from the corner of the - input's response alone (the ac run
+of the channel with AZ open and SHR closed) and used it for both inputs. The - input's charge also reaches OUT_A
+through the feedback capacitor ahead of the loop, which leaves a shelf of about a quarter of the plateau above the
+corner and puts that corner above the loop's own, so the + input's residue came out 5 to 11% under the noise
+bench's transient (1.23 against 1.37 e- at ss_hot). The same run first read the + input's capacitance from the
+low-frequency plateau, 0.45 pF at tt against 0.49 pF from the bench's step, because the loop bootstraps the input
+device's gate below its corner. Each input now settles on its own corner, and the capacitance is read at 10 MHz,
+which gives 1.26 e- at ss_hot (signoff sim of the model bench, 2026-12-20).

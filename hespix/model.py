@@ -133,6 +133,42 @@ def sampling_charge(kelvin, capacitance, clamp_gain, column_gain, gain):
     return volts / (column_gain * positive("conversion gain", gain))
 
 
+def dark_shot_charge(current, interval):
+    """Shot noise in e- rms of the sense node's dark current I over the CDS interval T, sqrt(|I| T / q).
+
+    The current flows in the signal sample and not in the reset sample, so its charge I T arrives with
+    Poisson statistics. Either sign of I is a leakage current of the same size.
+    """
+    if not math.isfinite(current):
+        raise ModelError(f"dark current = {current:g} is not finite")
+    return math.sqrt(abs(current) * positive("CDS interval", interval) / ELECTRON)
+
+
+def frozen_charge(kelvin, capacitance):
+    """Charge in C rms that a switch opening freezes on a node of capacitance C, sqrt(k T C)."""
+    return math.sqrt(BOLTZMANN * positive("temperature", kelvin) * positive("held capacitance", capacitance))
+
+
+def residue_share(autozero, reset_sample, signal_sample, tau):
+    """Share of a step begun when AZ falls that OUT_A delivers between SHR and SHS, for one pole of tau.
+
+    exp(-(t_SHR - t_AZ)/tau) (1 - exp(-(t_SHS - t_SHR)/tau)): what is still to come at SHR, less what is
+    still to come at SHS.
+    """
+    positive("row time constant", tau)
+    if not autozero < reset_sample < signal_sample:
+        raise ModelError(f"the row's times are not AZ ({autozero:g} s), SHR ({reset_sample:g} s), "
+                         f"SHS ({signal_sample:g} s) in that order")
+    return math.exp(-(reset_sample - autozero) / tau) * (1 - math.exp(-(signal_sample - reset_sample) / tau))
+
+
+def residue_charge(frozen, settled, share, column_gain, gain):
+    """Auto-zero residue in e- rms: a frozen charge's settled step at OUT_A (settled in V/C) times its share
+    in the CDS difference, referred to the sense node through the column gain and the conversion gain."""
+    volts = positive("frozen charge", frozen) * positive("settled step", settled) * share
+    return volts / (column_gain * positive("conversion gain", gain))
+
+
 def optimum_length(other, extrinsic, oxide, width):
     """The length that minimises Equation 5 at width W: L = (C_P + 2 C_e W) / (2/3 C_ox W)."""
     return (positive("parasitic capacitance", other) + 2 * extrinsic * width) / (2 / 3 * oxide * width)

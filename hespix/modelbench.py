@@ -41,6 +41,9 @@ ARRAY_FOLLOWERS = 1022
 PTC_LEVELS = tuple(range(0, 501, 50))
 PTC_FRAMES = 4000
 
+# the row's SHR to SHS must be the interval that the CDS weighting takes, within this share
+INTERVAL_TOLERANCE = 0.01
+
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|doAnalyses",
                             re.IGNORECASE | re.MULTILINE)
 
@@ -95,6 +98,11 @@ def deck(title, *lines):
     return "\n".join([f"* hespix model: {title}", *lines, ".end", ""])
 
 
+# the channel run's sense-node leakage, row times and ac runs of the row between AZ and SHR
+ROW_NAMES = ["sn_leakage_a", "row_taz_s", "row_tshr_s", "row_tshs_s", "row_inn_plateau", "row_corner_hz",
+             "row_inp_plateau", "row_inp_corner_hz", "row_inp_node_hf"]
+
+
 def channel(run_dir, header, netlist, follower):
     text = deck(
         "the channel in the amplify configuration",
@@ -117,8 +125,41 @@ def channel(run_dir, header, netlist, follower):
         f"echo follower_current_a = $&@m.xch.xpix.{follower}.m{FOLLOWER_MODEL}[id]",
         ".endc")
     names = ["sn_op_v", "col_op_v", "pd_op_v", "drain_op_v", "follower_current_a", "follower_gain", "col_per_amp",
-             "plateau", "f3db_hz", "col_cap_f", "col_conductance_s", "transistor_cg_v_per_e"]
+             "plateau", "f3db_hz", "col_cap_f", "col_conductance_s", "transistor_cg_v_per_e", *ROW_NAMES]
     return run_deck(run_dir, "channel", text, names)
+
+
+def row_terms(levels, kelvin, autozero_cap, column_gain, gain):
+    """Dark-current shot noise and the auto-zero residue of the switches' kT/C, in e- rms, from the channel run.
+
+    The ac runs of the row between AZ and SHR give each input's settled step at OUT_A per charge (2 pi times the
+    plateau of |OUT_A| f), the held + input's capacitance as its switch opens (from |INP| f above the loop's
+    corner) and OUT_A's time constant for each input (from the corner of its response). Each input's charge
+    settles as one pole of its own corner: the - input's charge also reaches OUT_A through Cf ahead of the
+    loop, which puts its corner higher. The summing node's capacitance at auto-zero is given, since a charge
+    on INN spreads into the column.
+    """
+    for name in ("row_inn_plateau", "row_inp_plateau", "row_inp_node_hf", "row_corner_hz", "row_inp_corner_hz"):
+        if not (math.isfinite(levels[name]) and levels[name] > 0):
+            raise MeasurementError(f"{name} = {levels[name]:g} is not positive")
+    autozero, reset_sample, signal_sample = levels["row_taz_s"], levels["row_tshr_s"], levels["row_tshs_s"]
+    interval = signal_sample - reset_sample
+    if abs(interval / CDS_INTERVAL - 1) > INTERVAL_TOLERANCE:
+        raise MeasurementError(f"the row's SHR to SHS is {interval:g} s, the CDS weighting's {CDS_INTERVAL:g} s")
+
+    tau = 1 / (2 * math.pi * levels["row_corner_hz"])
+    tau_inp = 1 / (2 * math.pi * levels["row_inp_corner_hz"])
+    share = model.residue_share(autozero, reset_sample, signal_sample, tau)
+    share_inp = model.residue_share(autozero, reset_sample, signal_sample, tau_inp)
+    inp_cap = 1 / (2 * math.pi * levels["row_inp_node_hf"])
+    inn_e = model.residue_charge(model.frozen_charge(kelvin, autozero_cap), 2 * math.pi * levels["row_inn_plateau"],
+                                 share, column_gain, gain)
+    inp_e = model.residue_charge(model.frozen_charge(kelvin, inp_cap), 2 * math.pi * levels["row_inp_plateau"],
+                                 share_inp, column_gain, gain)
+    return {"dark_e": model.dark_shot_charge(levels["sn_leakage_a"], interval),
+            "residue_inn_e": inn_e, "residue_inp_e": inp_e, "residue_e": math.hypot(inn_e, inp_e),
+            "tau_row_s": tau, "tau_row_inp_s": tau_inp, "residue_share": share, "residue_share_inp": share_inp,
+            "inp_cap_f": inp_cap}
 
 
 def pixel_alone(run_dir, header, netlist, levels):
@@ -236,11 +277,14 @@ def figures(run_dir, header, netlist, kelvin, options):
     amplifier_e = model.amplifier_charge(amplifier_white(run_dir), beta, COLUMN_GAIN, model_cg)
     clamp_e = model.sampling_charge(kelvin, options.clamp_cap, options.clamp_gain, COLUMN_GAIN, model_cg)
     hold_e = model.sampling_charge(kelvin, options.hold_cap, options.clamp_gain, COLUMN_GAIN, model_cg)
-    budget = math.sqrt(flicker_e**2 + thermal_e**2 + amplifier_e**2 + clamp_e**2 + hold_e**2)
+    row = row_terms(levels, kelvin, options.az_cap, COLUMN_GAIN, model_cg)
+    budget = math.sqrt(flicker_e**2 + thermal_e**2 + amplifier_e**2 + clamp_e**2 + hold_e**2 + row["dark_e"]**2
+                       + row["residue_e"]**2)
 
-    # width and length sweep
+    # width and length sweep; the dark current's charge does not depend on the follower
     sweep = width_length_sweep(grid, pixel, levels, extrinsic, oxide, (width, length), gain,
-                               (amplifier_e, clamp_e, hold_e), model_cg, alpha, beta)
+                               (amplifier_e, clamp_e, hold_e, row["residue_e"]), model_cg, alpha, beta,
+                               (row["dark_e"],))
 
     # photon transfer of the model's pixel, read noise included
     series = ptc.simulate_series(PTC_LEVELS, PTC_FRAMES, model_cg, budget)
@@ -266,7 +310,17 @@ def figures(run_dir, header, netlist, kelvin, options):
         "budget_amplifier_e": amplifier_e,
         "budget_clamp_e": clamp_e,
         "budget_hold_e": hold_e,
+        "budget_dark_e": row["dark_e"],
+        "budget_residue_e": row["residue_e"],
         "budget_total_e": budget,
+        "residue_inn_e": row["residue_inn_e"],
+        "residue_inp_e": row["residue_inp_e"],
+        "residue_inn_share_pct": 100 * row["residue_share"],
+        "residue_inp_share_pct": 100 * row["residue_share_inp"],
+        "tau_row_ns": row["tau_row_s"] * 1e9,
+        "tau_row_inp_ns": row["tau_row_inp_s"] * 1e9,
+        "inp_cap_pf": row["inp_cap_f"] * 1e12,
+        "sn_leakage_pa": levels["sn_leakage_a"] * 1e12,
         "column_tau_ns": levels["col_cap_f"] / levels["col_conductance_s"] * 1e9,
         "sweep_best_width_um": sweep["best"][0],
         "sweep_best_length_um": sweep["best"][1],
@@ -283,12 +337,14 @@ def figures(run_dir, header, netlist, kelvin, options):
     return result
 
 
-def width_length_sweep(grid, pixel, levels, extrinsic, oxide, design, gain, others, design_cg, alpha, beta):
+def width_length_sweep(grid, pixel, levels, extrinsic, oxide, design, gain, others, design_cg, alpha, beta,
+                       fixed=()):
     """Read noise and column time constant over the follower's width and length.
 
     The gate capacitances follow the fitted C_e and C_ox; gm and the flicker and white parts of the noise are
     interpolated over the simulated grid. The unselected followers on the column scale with the follower. The
-    amplifier and sampling terms keep their charge in volts, so in electrons they scale with the conversion gain.
+    terms in others keep their charge in volts at OUT_A, so in electrons they scale with the conversion gain;
+    the terms in fixed are charges on the sense node and stay as they are.
     """
     width0, length0 = design[0] * 1e-6, design[1] * 1e-6
     drain0, source0 = model.gate_capacitances(extrinsic, oxide, width0, length0)
@@ -316,7 +372,8 @@ def width_length_sweep(grid, pixel, levels, extrinsic, oxide, design, gain, othe
             scale = model.conversion_gain(gain, sense) / design_cg
             flicker_e, thermal_e = model.follower_charges(total, float(flicker(width, length)),
                                                           float(white(width, length)), alpha, beta)
-            noise[row, column] = math.sqrt(flicker_e**2 + thermal_e**2 + sum((term / scale)**2 for term in others))
+            noise[row, column] = math.sqrt(flicker_e**2 + thermal_e**2 + sum((term / scale)**2 for term in others)
+                                           + sum(term**2 for term in fixed))
             column_cap = column_rest + ARRAY_FOLLOWERS * (drain + source)
             tau[row, column] = column_cap / float(gm(width, length))
 
@@ -337,6 +394,7 @@ def parse(argv):
     parser.add_argument("--clamp-cap", type=float, default=3.5e-12, help="F")
     parser.add_argument("--hold-cap", type=float, default=0.3e-12, help="F, hold plus ADC sampling")
     parser.add_argument("--clamp-gain", type=float, default=0.92, help="OUT_A to OUT")
+    parser.add_argument("--az-cap", type=float, default=2.22e-12, help="F, on the summing node at auto-zero")
     return parser.parse_args(argv)
 
 

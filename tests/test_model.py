@@ -92,6 +92,53 @@ def test_amplifier_and_sampling_charges_in_electrons():
     assert model.sampling_charge(300, 1e-12, 0.9, 16, 40e-6) == pytest.approx(volts / (16 * 40e-6))
 
 
+def test_dark_shot_charge_of_a_known_current():
+    # 1 pA over 3 us is 18.72 e-, whose shot noise is its square root
+    electrons = 1e-12 * 3e-6 / ELECTRON
+    assert model.dark_shot_charge(1e-12, 3e-6) == pytest.approx(math.sqrt(electrons), rel=1e-9)
+    assert model.dark_shot_charge(1e-12, 3e-6) == pytest.approx(4.3268, rel=1e-4)
+    assert model.dark_shot_charge(-1e-12, 3e-6) == model.dark_shot_charge(1e-12, 3e-6)
+    # four times the current over the same interval doubles it
+    assert model.dark_shot_charge(4e-12, 3e-6) == pytest.approx(2 * model.dark_shot_charge(1e-12, 3e-6))
+
+
+@pytest.mark.parametrize("current, interval", [(math.nan, 3e-6), (1e-12, 0), (1e-12, -3e-6)])
+def test_dark_shot_charge_refuses_a_garbled_input(current, interval):
+    with pytest.raises(model.ModelError):
+        model.dark_shot_charge(current, interval)
+
+
+def test_frozen_charge_is_kt_c():
+    # 1 pF at 300 K holds 6.436e-17 C rms, 401.7 e-
+    assert model.frozen_charge(300, 1e-12) == pytest.approx(math.sqrt(model.BOLTZMANN * 300 * 1e-12))
+    assert model.frozen_charge(300, 1e-12) / ELECTRON == pytest.approx(401.7, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.frozen_charge(300, 0)
+
+
+def test_residue_share_of_one_pole():
+    assert model.residue_share(0, 1e-6, 4e-6, 1e-6) == pytest.approx(math.exp(-1) * (1 - math.exp(-3)))
+    # the step 1 - exp(-t/tau) read at SHS less at SHR, AZ at 3.4 us
+    tau, autozero, reset_sample, signal_sample = 1.13e-6, 3.4e-6, 4.8e-6, 7.8e-6
+    step = [1 - math.exp(-(time - autozero) / tau) for time in (reset_sample, signal_sample)]
+    assert model.residue_share(autozero, reset_sample, signal_sample, tau) == pytest.approx(step[1] - step[0])
+    # a fast OUT_A leaves nothing for the CDS difference
+    assert model.residue_share(autozero, reset_sample, signal_sample, 50e-9) < 1e-12
+
+
+@pytest.mark.parametrize("times", [(4.8e-6, 3.4e-6, 7.8e-6), (3.4e-6, 7.8e-6, 4.8e-6), (3.4e-6, 4.8e-6, 4.8e-6)])
+def test_residue_share_refuses_the_times_out_of_order(times):
+    with pytest.raises(model.ModelError):
+        model.residue_share(*times, 1e-6)
+
+
+def test_residue_charge_in_electrons():
+    # 1 fC settles to 10 mV at OUT_A over 0.1 pF; a quarter of it is 2.5 mV, 3.906 e- at 16 x 40 uV/e-
+    assert model.residue_charge(1e-15, 1e13, 0.25, 16, 40e-6) == pytest.approx(3.90625)
+    with pytest.raises(model.ModelError):
+        model.residue_charge(1e-15, 0, 0.25, 16, 40e-6)
+
+
 def test_optimum_length_of_equation_five():
     # C_P 3.23 fF, C_e 0.074 fF/um, C_ox 8.2 fF/um2, W 0.42 um
     length = model.optimum_length(3.23e-15, 0.074e-9, 8.2e-3, 0.42e-6)
@@ -243,3 +290,59 @@ def test_sweep_meets_the_model_at_the_drawn_follower():
                                           (1.0, 0.0, 0.0), design_cg, 5.0, 1.2e6)
     flicker_e, thermal_e = model.follower_charges(5.1e-15, 1e-9, 1e-16, 5.0, 1.2e6)
     assert sweep["noise_e"][0][0] == pytest.approx(math.sqrt(flicker_e**2 + thermal_e**2 + 1.0), rel=1e-9)
+
+
+def row_levels(**changes):
+    # a 0.1 pF feedback and a 0.5 pF + input with a noise gain of 22, tau 1 us at INN and 1.2 us at INP
+    levels = {"sn_leakage_a": 2.2e-13, "row_taz_s": 3.4e-6, "row_tshr_s": 4.8e-6, "row_tshs_s": 7.8e-6,
+              "row_inn_plateau": 1e13 / (2 * math.pi), "row_corner_hz": 1 / (2 * math.pi * 1e-6),
+              "row_inp_plateau": 22 / 0.5e-12 / (2 * math.pi), "row_inp_corner_hz": 1 / (2 * math.pi * 1.2e-6),
+              "row_inp_node_hf": 1 / (2 * math.pi * 0.5e-12)}
+    levels.update(changes)
+    return levels
+
+
+def test_row_terms_of_known_levels():
+    terms = modelbench.row_terms(row_levels(), 300, 2.2e-12, 16, 40e-6)
+    assert terms["tau_row_s"] == pytest.approx(1e-6)
+    assert terms["tau_row_inp_s"] == pytest.approx(1.2e-6)
+    assert terms["inp_cap_f"] == pytest.approx(0.5e-12)
+    share = math.exp(-1.4) * (1 - math.exp(-3))
+    share_inp = math.exp(-1.4 / 1.2) * (1 - math.exp(-3 / 1.2))
+    assert terms["residue_share"] == pytest.approx(share)
+    assert terms["residue_share_inp"] == pytest.approx(share_inp)
+    kt = model.BOLTZMANN * 300
+    assert terms["residue_inn_e"] == pytest.approx(math.sqrt(kt * 2.2e-12) * 1e13 * share / (16 * 40e-6))
+    assert terms["residue_inp_e"] == pytest.approx(math.sqrt(kt / 0.5e-12) * 22 * share_inp / (16 * 40e-6))
+    assert terms["residue_e"] == pytest.approx(math.hypot(terms["residue_inn_e"], terms["residue_inp_e"]))
+    assert terms["dark_e"] == pytest.approx(math.sqrt(2.2e-13 * 3e-6 / ELECTRON))
+
+
+@pytest.mark.parametrize("changes", [{"row_corner_hz": 0.0}, {"row_inp_corner_hz": -1.0},
+                                     {"row_inp_node_hf": math.nan}, {"row_inn_plateau": -1e12},
+                                     {"row_tshs_s": 9.8e-6}, {"row_taz_s": 5e-6}])
+def test_row_terms_refuse_a_garbled_run(changes):
+    with pytest.raises((MeasurementError, model.ModelError)):
+        modelbench.row_terms(row_levels(**changes), 300, 2.2e-12, 16, 40e-6)
+
+
+def test_sweep_keeps_the_sense_node_charges_apart():
+    # a dark charge on the sense node stays as it is; a charge at OUT_A scales with the conversion gain
+    pixel = {"sense_total_f": 5.1e-15, "to_col_f": 1.35e-15}
+    grid = [{"width_um": width, "length_um": length, "gm_s": 1e-3, "flicker_v2": 1e-9, "white_v2_per_hz": 1e-16}
+            for width in modelbench.WIDTHS for length in modelbench.LENGTHS]
+    design = (min(modelbench.WIDTHS), min(modelbench.LENGTHS))
+    design_cg = model.conversion_gain(0.99, model.sense_node_capacitance(5.1e-15 - 1.35e-15, 1.35e-15, 0.99))
+
+    def noise(others, fixed):
+        sweep = modelbench.width_length_sweep(grid, pixel, {"col_cap_f": 4.3e-12}, 0.065e-9, 8.4e-3, design, 0.99,
+                                              others, design_cg, 5.0, 1.2e6, fixed)
+        return np.array(sweep["noise_e"])**2
+
+    follower = noise((0.0,), ())
+    fixed = noise((0.0,), (2.0,)) - follower
+    scaled = noise((2.0,), ()) - follower
+    assert fixed == pytest.approx(np.full(follower.shape, 4.0), rel=1e-9)
+    assert scaled[0, 0] == pytest.approx(4.0, rel=1e-9)
+    # the widest, longest follower loads the sense node most, so its conversion gain is lowest
+    assert scaled[-1, -1] > 1.1 * 4.0
