@@ -104,9 +104,10 @@ reset
 ac dec 20 1 1g
 wrdata loop_autozero_rest_current.dat v(outa) v(fb) i(vprobe)
 
-* A0 with OUT_A moved above rest over the signal swing, and below rest to find where it gives out
+* A0 with OUT_A moved above rest, over the signal swing and on until the output cascode runs out of
+* headroom, and below rest to find where it gives out
 * Only the low-frequency loop gain is needed here, so each level gets a short sweep.
-foreach millivolts 100 200 300 400 500 550
+foreach millivolts 50 100 150 200 250 300 350 400 450 500 550 600 650 700 750 800 850 900 950 1000
   let offset = -$millivolts/1000
   set offset = "$&offset"
   alterparam shift = $offset

@@ -10,9 +10,12 @@ from hespix.ngspice import MeasurementError, read_log, read_wrdata
 
 # loop runs of the deck: amplify, and auto-zero with OUT_A at rest and moved above and below it (mV)
 MARGIN_RUNS = {"amplify": "amplify", "autozero": "autozero_rest"}
-ABOVE_REST_MV = (100, 200, 300, 400, 500, 550)
+ABOVE_REST_MV = tuple(range(50, 1001, 50))
 BELOW_REST_MV = tuple(range(25, 301, 25))
-SWING_RUNS = ("autozero_rest",) + tuple(f"autozero_above{millivolts}" for millivolts in ABOVE_REST_MV)
+# a0_db is the least A0 from rest to 0.55 V above it
+SWING_TOP_MV = 550
+SWING_RUNS = ("autozero_rest",) + tuple(f"autozero_above{millivolts}" for millivolts in ABOVE_REST_MV
+                                        if millivolts <= SWING_TOP_MV)
 
 # The deck breaks the loop with "vprobe fb outa ac 1" (plus a DC shift in the swing runs) in the voltage run and injects
 # "iprobe 0 fb ac 1" into the feedback side in the current run.
@@ -87,25 +90,48 @@ def dc_gain_db(folder, run):
     return 20 * np.log10(abs(gain[0]))
 
 
-def lowest_level(levels, gains, least):
-    """Lowest output level reached from rest through levels that all hold at least the least gain.
-
-    levels and gains run from rest downwards in steps; the first level that falls short ends the search.
-    Returns None where even the first falls short.
-    """
+def levels_holding(levels, gains, least):
+    """How many levels, counted from rest, all hold at least the least gain; the first shortfall ends the count."""
     if len(levels) != len(gains) or not levels:
         raise MeasurementError("each output level needs one gain")
-    if np.any(np.diff(levels) >= 0):
-        raise MeasurementError("the output levels below rest do not fall")
-    lowest = None
-    for level, gain in zip(levels, gains):
+    count = 0
+    for gain in gains:
         if gain < least:
             break
-        lowest = level
-    return lowest
+        count += 1
+    return count
 
 
-def figures(folder, least_gain_db):
+def lowest_level(levels, gains, least):
+    """Lowest output level reached from rest downwards through levels that all hold at least the least gain.
+
+    levels and gains run from rest downwards in steps. Returns None where even the first falls short.
+    """
+    if np.any(np.diff(levels) >= 0):
+        raise MeasurementError("the output levels below rest do not fall")
+    count = levels_holding(levels, gains, least)
+    return levels[count - 1] if count else None
+
+
+def span_above_rest(levels, gains, least):
+    """Span above rest, in V, over which every level from rest upwards holds at least the least gain.
+
+    levels and gains run from rest upwards. Returns None where rest falls short. Where even the top level
+    holds, the sweep stopped before the span ends, and that is an error. Past the first shortfall the output
+    may clip, so only the levels up to it must rise.
+    """
+    count = levels_holding(levels, gains, least)
+    if count == 0:
+        return None
+    if count == len(levels):
+        raise MeasurementError(f"A0 holds {least:g} dB up to the top of the sweep at {levels[-1]:.3f} V; "
+                               "the span above rest is not found")
+    if np.any(np.diff(levels[:count + 1]) <= 0):
+        raise MeasurementError("the output levels above rest do not rise")
+    return levels[count - 1] - levels[0]
+
+
+def figures(folder, least_gain_db, span_gain_db):
     results = {}
     for config, run in MARGIN_RUNS.items():
         frequency, gain = read_loop(folder, run)
@@ -113,6 +139,16 @@ def figures(folder, least_gain_db):
 
     # the worst over the signal swing is the figure
     results["a0_db"] = min(dc_gain_db(folder, run) for run in SWING_RUNS)
+
+    # above rest, as far as the amplifier keeps span_gain_db
+    names = ["outa_autozero_rest_v"] + [f"outa_autozero_above{millivolts}_v" for millivolts in ABOVE_REST_MV]
+    printed = read_log(Path(folder) / "run.log", names)
+    levels = [printed[name] for name in names]
+    gains = [dc_gain_db(folder, "autozero_rest")]
+    gains += [dc_gain_db(folder, f"autozero_above{millivolts}") for millivolts in ABOVE_REST_MV]
+    span = span_above_rest(levels, gains, span_gain_db)
+    if span is not None:
+        results[f"a0_{span_gain_db:g}db_span_v"] = span
 
     # below rest, where the folding cascode runs out of headroom
     names = ["outa_autozero_rest_v"] + [f"outa_autozero_below{millivolts}_v" for millivolts in BELOW_REST_MV]
@@ -133,19 +169,23 @@ def parse(argv):
     parser.add_argument("run_folder")
     parser.add_argument("--least-gain-db", type=float, default=64.0,
                         help="A0 that the lowest output level must still hold")
+    parser.add_argument("--span-gain-db", type=float, default=70.0,
+                        help="A0 that every level of the span above rest must hold")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = parse(sys.argv[1:] if argv is None else argv)
     try:
-        results = figures(options.run_folder, options.least_gain_db)
+        results = figures(options.run_folder, options.least_gain_db, options.span_gain_db)
     except (MeasurementError, OSError) as error:
         sys.exit(f"loop: {error}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if name.endswith("_v") else f"{name} = {value:.3f}")
     if "outa_a0_floor_v" not in results:
         print(f"outa_a0_floor_v is not printed: A0 at rest is under {options.least_gain_db:g} dB")
+    if f"a0_{options.span_gain_db:g}db_span_v" not in results:
+        print(f"a0_{options.span_gain_db:g}db_span_v is not printed: A0 at rest is under {options.span_gain_db:g} dB")
 
 
 if __name__ == "__main__":

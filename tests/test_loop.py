@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from hespix.loop import ABOVE_REST_MV, BELOW_REST_MV, figures, lowest_level, phase_margin, tian
+from hespix.loop import ABOVE_REST_MV, BELOW_REST_MV, figures, lowest_level, phase_margin, span_above_rest, tian
 from hespix.ngspice import MeasurementError
 
 FREQUENCY = np.logspace(0, 9, 181)
@@ -44,9 +44,14 @@ def write_wrdata(path, frequency, columns):
 REST = 0.55
 
 
+TOP = ABOVE_REST_MV[-1]
+CLIPPED = two_pole(FREQUENCY, 30, 300, 1e6)
+
+
 def write_bench(folder, amplify, autozero, above=None, below=None):
-    """Loop files and log of the deck; a level missing from above or below (by mV) gets the loop at rest."""
-    above, below = above or {}, below or {}
+    """Loop files and log of the deck; a level missing from above or below (by mV) gets the loop at rest,
+    except the top of the sweep above rest, where the output has clipped unless above names it."""
+    above, below = {TOP: CLIPPED, **(above or {})}, below or {}
     runs = {"amplify": amplify, "autozero_rest": autozero}
     runs.update({f"autozero_above{mv}": above.get(mv, autozero) for mv in ABOVE_REST_MV})
     runs.update({f"autozero_below{mv}": below.get(mv, autozero) for mv in BELOW_REST_MV})
@@ -116,7 +121,7 @@ def test_least_margin_over_several_crossings(first, last):
 # post script
 def test_figures_from_files(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
-    results = figures(tmp_path, 64)
+    results = figures(tmp_path, 64, 70)
     assert results["pm_amplify_deg"] == pytest.approx(two_pole_margin(120, 5e3, 20e6), abs=0.5)
     assert results["pm_autozero_deg"] == pytest.approx(two_pole_margin(2000, 300, 1e6), abs=0.5)
     assert results["a0_db"] == pytest.approx(20 * math.log10(abs(two_pole(1.0, 2000, 300, 1e6))), abs=1e-6)
@@ -126,7 +131,7 @@ def test_figures_from_files(tmp_path):
 def test_dc_gain_is_the_worst_over_the_swing(tmp_path, low_gain, high_gain):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
                 above={200: two_pole(FREQUENCY, low_gain, 1200, 1e6), 550: two_pole(FREQUENCY, high_gain, 400, 1e6)})
-    results = figures(tmp_path, 64)
+    results = figures(tmp_path, 64, 70)
     assert results["a0_db"] == pytest.approx(20 * math.log10(500), abs=0.01)
     assert results["pm_autozero_deg"] == pytest.approx(two_pole_margin(2000, 300, 1e6), abs=0.5)
 
@@ -134,7 +139,7 @@ def test_dc_gain_is_the_worst_over_the_swing(tmp_path, low_gain, high_gain):
 def test_levels_below_rest_stay_out_of_a0(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
                 below={300: two_pole(FREQUENCY, 10, 300, 1e6)})
-    results = figures(tmp_path, 64)
+    results = figures(tmp_path, 64, 70)
     assert results["a0_db"] == pytest.approx(20 * math.log10(2000), abs=0.01)
     assert results["a0_below300_db"] == pytest.approx(20, abs=0.01)
 
@@ -144,10 +149,10 @@ def test_floor_of_a_falling_gain(tmp_path):
     # 2000 at rest is 66.0 dB; 2 dB less each 25 mV step keeps 64 dB only at the first step below rest
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6),
                 below=falling_gain(2000, 2.0))
-    results = figures(tmp_path, 64)
+    results = figures(tmp_path, 64, 70)
     assert results["outa_a0_floor_v"] == pytest.approx(REST - 0.025, abs=1e-6)
     assert results["a0_below25_db"] == pytest.approx(20 * math.log10(2000) - 2, abs=0.01)
-    assert figures(tmp_path, 60)["outa_a0_floor_v"] == pytest.approx(REST - 0.075, abs=1e-6)
+    assert figures(tmp_path, 60, 70)["outa_a0_floor_v"] == pytest.approx(REST - 0.075, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(60.0, 70.0), (70.0, 60.0)])
@@ -159,7 +164,7 @@ def test_floor_stops_at_the_first_shortfall(first, second):
 
 def test_floor_absent_when_rest_falls_short(tmp_path, capsys):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 1000, 300, 1e6))
-    assert "outa_a0_floor_v" not in figures(tmp_path, 64)
+    assert "outa_a0_floor_v" not in figures(tmp_path, 64, 70)
     result = run_post(tmp_path)
     assert result.returncode == 0
     assert "outa_a0_floor_v is not printed" in result.stdout
@@ -176,7 +181,7 @@ def test_garbled_level_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(log.read_text().replace("outa_autozero_below100_v = ", "outa_autozero_below100_v = x"))
     with pytest.raises(MeasurementError, match="below100"):
-        figures(tmp_path, 64)
+        figures(tmp_path, 64, 70)
     assert run_post(tmp_path).returncode != 0
 
 
@@ -186,7 +191,7 @@ def test_swapped_levels_fail(tmp_path):
     text = log.read_text()
     log.write_text(text.replace("below50_v", "belowX_v").replace("below75_v", "below50_v").replace("belowX_v", "below75_v"))
     with pytest.raises(MeasurementError, match="do not fall"):
-        figures(tmp_path, 64)
+        figures(tmp_path, 64, 70)
 
 
 def run_post(folder):
@@ -197,18 +202,19 @@ def test_post_prints_figures(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
     result = run_post(tmp_path)
     assert result.returncode == 0
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     below = {f"a0_below{mv}_db" for mv in BELOW_REST_MV}
     assert set(printed) == {"pm_amplify_deg", "pm_autozero_deg", "a0_db", "outa_a0_floor_v"} | below
     assert float(printed["a0_db"]) == pytest.approx(66.02, abs=0.01)
+    assert "a0_70db_span_v is not printed" in result.stdout
     assert float(printed["outa_a0_floor_v"]) == pytest.approx(REST - 0.3, abs=1e-4)
 
 
 def test_missing_file_fails(tmp_path):
     write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
-    (tmp_path / "loop_autozero_above550_current.dat").unlink()
+    (tmp_path / f"loop_autozero_above{TOP}_current.dat").unlink()
     with pytest.raises((MeasurementError, OSError)):
-        figures(tmp_path, 64)
+        figures(tmp_path, 64, 70)
     assert run_post(tmp_path).returncode != 0
 
 
@@ -219,7 +225,7 @@ def test_garbled_file_fails(tmp_path):
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        figures(tmp_path, 64)
+        figures(tmp_path, 64, 70)
     assert run_post(tmp_path).returncode != 0
 
 
@@ -228,4 +234,63 @@ def test_missing_column_fails(tmp_path):
     path = tmp_path / "loop_autozero_rest_voltage.dat"
     path.write_text(path.read_text().replace("v(fb)", "v(xx)"))
     with pytest.raises(MeasurementError, match="v\\(fb\\)"):
-        figures(tmp_path, 64)
+        figures(tmp_path, 64, 70)
+
+
+# span above rest that holds 70 dB
+def test_span_of_a_falling_gain(tmp_path):
+    # 10000 is 80 dB; 4 dB less each 50 mV step above 500 mV keeps 70 dB up to 600 mV above rest
+    above = {mv: two_pole(FREQUENCY, 10000 * 10**(-4 * max(0, mv - 500) / 50 / 20), 300, 1e6) for mv in ABOVE_REST_MV}
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 10000, 300, 1e6), above=above)
+    results = figures(tmp_path, 64, 70)
+    assert results["a0_70db_span_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures(tmp_path, 64, 62)["a0_62db_span_v"] == pytest.approx(0.7, abs=1e-6)
+    assert results["a0_db"] == pytest.approx(76, abs=0.01)
+    result = run_post(tmp_path)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["a0_70db_span_v"]) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_a0_stops_at_the_old_swing(tmp_path):
+    # a shortfall beyond 0.55 V above rest ends the span but leaves a0_db alone
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 10000, 300, 1e6),
+                above={600: two_pole(FREQUENCY, 1000, 300, 1e6)})
+    results = figures(tmp_path, 64, 70)
+    assert results["a0_db"] == pytest.approx(80, abs=0.01)
+    assert results["a0_70db_span_v"] == pytest.approx(0.55, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 80.0), (80.0, 60.0)])
+def test_span_stops_at_the_first_shortfall(first, second):
+    levels = [0.5, 0.55, 0.6, 0.65]
+    assert span_above_rest(levels, [80.0, first, second, 60.0], 70) == pytest.approx(0.0 if first < 70 else 0.05)
+
+
+def test_span_absent_when_rest_falls_short():
+    assert span_above_rest([0.5, 0.55, 0.6], [65.0, 80.0, 60.0], 70) is None
+
+
+def test_span_that_reaches_the_top_of_the_sweep_fails(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 10000, 300, 1e6),
+                above={TOP: two_pole(FREQUENCY, 10000, 300, 1e6)})
+    with pytest.raises(MeasurementError, match="top of the sweep"):
+        figures(tmp_path, 64, 70)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_clipped_levels_past_the_span_are_allowed():
+    assert span_above_rest([0.5, 0.55, 0.6, 0.6, 0.6], [80.0, 80.0, 50.0, 40.0, 40.0], 70) == pytest.approx(0.05)
+
+
+def test_levels_above_rest_that_do_not_rise_fail():
+    with pytest.raises(MeasurementError, match="do not rise"):
+        span_above_rest([0.5, 0.55, 0.55, 0.6], [80.0, 80.0, 80.0, 50.0], 70)
+
+
+def test_garbled_level_above_rest_fails(tmp_path):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 10000, 300, 1e6))
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("outa_autozero_above700_v = ", "outa_autozero_above700_v = x"))
+    with pytest.raises(MeasurementError, match="above700"):
+        figures(tmp_path, 64, 70)
