@@ -559,3 +559,35 @@ before the channel had drained to the sense node. A slower ramp to the same leve
 at ff_hot a held 500 e- packet lost 2.65 e- against 1 e-, and OUT_A came within 2 mV of its limit. The ramp now
 runs on to -0.3 V at the old slope (120 ns), which gave 0.78 e- of lag at that crossing with every row held at the
 five corners and the seven other crossings (signoff sim of the readout, 2026-12-20).
+
+Sense node lighter than the lag allows
+--------------------------------------
+With the MiM replaced by a comb of metal3 and metal4 wiring, a sense node of 2.9 fF gave 52 uV/e- at every
+corner, 1.56 times the old gain at ss_hot, and OUT_A still settled within 1.28 mV at ss_hot. But a dark row after
+the 500 e- row read 5.70 e- of lag at ss_hot against 5 e- (readout, signoff sim of 2026-12-20, extracted pixel
+with L 0.15 um). The lag grows as the sense node gets lighter, about 16 e- fF divided by its capacitance: the packet
+lowers a lighter node further while TX is high, and the reset kick, larger on a lighter node, leaves it nearer
+the photodiode's pinned level. The drawn sense node is now 3.4 fF, which gave 4.57 e- at ss_hot and 4.26 e- at
+ff_hot.
+
+Sense-node comb beside the reset and transfer wiring
+----------------------------------------------------
+The first comb ran sense-node rows over the reset and transfer gates and the PD pin, and raised the extracted
+coupling from RST to the sense node from 0.014 to 0.027 fF. That coupling lowers the sense node's level after
+reset, and at ss_hot a reset level 20 mV higher (VRST at 0.38 V instead of 0.36 V, the same 2.9 fF node) cut the
+lag from 5.70 to 4.31 e-. The top row and the metal3 below it are now VSS over the whole width, which holds the
+coupling to RST at 0.021 fF and to TX at 0.016 fF.
+
+Follower at 0.5 um with the lighter sense node
+----------------------------------------------
+With the follower at 0.5 um and a 2.9 fF sense node, OUT_A moved 3.47 mV in the 200 ns before SHS at ss_hot
+against 2 mV, and OUT_A came down to 0.474 V at ff_hot against 0.47 V (readout, signoff sim of 2026-12-20). At
+0.15 um the same node settled within 1.28 mV, since the shorter follower has more gm and puts 1022 smaller gates
+on the column.
+
+Follower at the kit's shortest length
+-------------------------------------
+At L 0.15 um with the 3.4 fF node, the noise bench gave 1.96 e- at tt, under the 2 e- stretch, and settle_mv 1.07
+mV at ss_hot, but a 500 e- packet held in the photodiode lost 0.993 e- over a row at ff_hot against the 1 e-
+retention limit (0.959 e- at 0.2 um and 0.929 e- at 0.25 um, readout at ff_hot, signoff sim of 2026-12-20). The
+follower is at 0.2 um, which reads 2.13 e- at tt and settles within 1.26 mV at ss_hot.

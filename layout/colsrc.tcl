@@ -213,7 +213,9 @@ hwire metal3 [expr {$ys_mid + 0.21}] [expr {$xmid - 0.2}] 48.75 0.5
 # an n-well on COL, kept 2 um from every thick-oxide device.
 device rep nfet_g5v0d10v5 0.5 10.5 w 4.2 l 0.5 nf 1 viagt 100
 device repcap cap_mim_m3_1 4.0 11.5 w 3.5 l 3.5
-device clamp pfet_01v8 5.3 6.6 w 0.42 l 0.5 nf 1 viagb 100
+# the pixel follower's length
+set clamp_l 0.2
+device clamp pfet_01v8 5.3 6.6 w 0.42 l $clamp_l nf 1 viagb 100
 device clampsw nfet_g5v0d10v5 9.9 6.4 w 0.42 l 0.5 nf 2 viagl 100 viagr 100
 
 # replica reset switch: VRST source on the left, REP drain on the right
@@ -230,10 +232,12 @@ hwire metal1 $y_rst -1.5 [expr {[gate 0.5 0.5 0] + 0.23}] 0.23
 # clamp: COL source and well on the left, CLAMPD drain on the right, REP gate from the MiM above
 set clamp_mid 7.64
 set x_clamp_s [expr {5.3 + 0.57}]
-set x_clamp_d [expr {5.3 + 1.36}]
-set x_clamp_g [expr {5.3 + 0.965}]
+set x_clamp_d [expr {5.3 + 0.86 + $clamp_l}]
+set x_clamp_g [expr {5.3 + 0.715 + $clamp_l / 2.0}]
 rect locali 5.3 [expr {$clamp_mid - 0.09}] $x_clamp_s [expr {$clamp_mid + 0.09}]
 stack $x_clamp_g [expr {$clamp_mid + 0.53}] 4 h
+# The generator's metal1 on the lower gate contact, which a 0.15 um gate left under the minimum area (met1.6)
+rect metal1 [expr {$x_clamp_g - 0.17}] [expr {$clamp_mid - 0.66}] [expr {$x_clamp_g + 0.17}] [expr {$clamp_mid - 0.40}]
 vwire metal4 $x_clamp_g [expr {$clamp_mid + 0.28}] 12.2 0.5
 # COL from the column bus up to the well tap ring
 stack $x_clamp_g 6.6 3 h

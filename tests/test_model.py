@@ -144,7 +144,8 @@ def test_pixel_devices_of_an_extracted_pixel(tmp_path):
 def test_pixel_devices_of_the_schematic():
     follower, capacitors = modelbench.pixel_devices(modelbench.ROOT / "cells" / "pixel.spice")
     assert follower[0] == "xsf"
-    assert len(capacitors) == 1
+    # the sense node's capacitance is drawn wiring, with no MiM in the schematic
+    assert capacitors == []
 
 
 @pytest.mark.parametrize("text", [
