@@ -357,8 +357,11 @@ quit
 .meas tran outa_late_min_rlag min v(out_a) from={tlag + tlate} to={tlag + tshs}
 .meas tran vclamp_v find v(vclamp) at={tfirst + thold}
 
-* the 500 e- packet in the photodiode, from just after the 250 e- row's transfer to just before its own
+* the 500 e- packet in the photodiode, from just after it is generated to just before its own transfer
+* Before the packet the nearly empty store lets PD float a few mV above its pinned level, and the packet pulls it
+* back through the 35 aF that PD keeps, about 1 e- at ff_hot, so the hold starts once the packet is in.
 .meas tran store_held_ke find v(xppd.store) at={t500 + ttx - 0.05u}
+.meas tran store_generated_ke find v(xppd.store) at={t250 + tgen + 0.3u}
 .meas tran store_empty_ke find v(xppd.store) at={t250 + tgen - 0.05u}
 * the dark store from just after the last warm-up row's transfer, over the pause, to just before the first row's
 .meas tran store_warm_ke find v(xppd.store) at={twarm + (nwarm - 1)*trow + tgen - 0.05u}

@@ -47,6 +47,10 @@ ROW_AGREEMENT = 0.01
 # the integral over all frequencies must have converged: the last decade may add at most this share
 LAST_DECADE_SHARE = 0.1
 
+# In auto-zero at ff_cold the fully-on TRACK switch's nan spectrum takes 2.5% off the total, so the devices
+# there are held to a looser share than in the amplify run.
+AUTOZERO_UNRESOLVED_SHARE = 0.05
+
 ROW_RUNS = ("base", "inn", "inp")
 ROW_NODES = ("v(out_a)", "v(xch.xamp.inn)", "v(xch.xamp.inp)")
 
@@ -308,9 +312,12 @@ def row_transfers(run_dir, values):
 
 
 def autozero_amplifier_power(path, switches):
-    """Noise power across the amplifier's inputs in auto-zero, over all frequencies, less the AZ switches'.
+    """Noise power across the amplifier's inputs in auto-zero, over all frequencies, without the AZ switches'.
 
-    switches are the device names of the switches that AZ opens; each must have a finite spectrum.
+    The devices' own spectra are added, each over all frequencies, leaving out the switches that AZ opens (their
+    noise is the kT/C terms). A device whose spectrum is nan somewhere (the kit's fully-on thick-oxide switches)
+    stays out, and the powers of the rest must then add up to the total within AUTOZERO_UNRESOLVED_SHARE. Returns the
+    power and the unresolved share of the total.
     """
     header, table = read_table(path)
     if "onoise_spectrum" not in header:
@@ -319,22 +326,21 @@ def autozero_amplifier_power(path, switches):
     total = table[:, header.index("onoise_spectrum")]
     if not np.all(np.isfinite(total)) or np.any(total < 0):
         raise MeasurementError(f"{path}: the total spectrum is not finite and positive")
-
-    power = total**2
-    for switch in switches:
-        columns = [column for column in devices if device_name(column) == switch]
-        if len(columns) != 1 or not np.all(np.isfinite(devices[columns[0]])):
-            raise MeasurementError(f"{path} has no finite spectrum of the AZ switch {switch}")
-        power = power - devices[columns[0]]**2
-    if np.any(power < -1e-6 * total**2):
-        raise MeasurementError(f"{path}: the AZ switches carry more noise than the total")
-    density = np.sqrt(np.clip(power, 0, None))
-
-    whole = plain_power(frequency, density)
+    whole = plain_power(frequency, total)
     last = frequency >= frequency[-1] / 10
-    if whole <= 0 or plain_power(frequency[last], density[last]) > LAST_DECADE_SHARE * whole:
+    if whole <= 0 or plain_power(frequency[last], total[last]) > LAST_DECADE_SHARE * whole:
         raise MeasurementError(f"{path}: the noise across the inputs has not converged at {frequency[-1]:g} Hz")
-    return whole
+
+    powers = {device_name(column): plain_power(frequency, density)
+              for column, density in devices.items() if np.all(np.isfinite(density))}
+    for switch in switches:
+        if switch not in powers:
+            raise MeasurementError(f"{path} has no finite spectrum of the AZ switch {switch}")
+    unresolved = (whole - sum(powers.values())) / whole
+    if abs(unresolved) > AUTOZERO_UNRESOLVED_SHARE:
+        raise MeasurementError(f"{path}: the devices' spectra leave {100 * unresolved:.1f}% of the total power "
+                               f"unexplained")
+    return sum(power for name, power in powers.items() if name not in switches), unresolved
 
 
 def autozero_switches(devices, amplifier):
@@ -414,7 +420,7 @@ def figures(run_dir, kelvin, options):
         switches = autozero_switches(devices_in_netlist, options.amplifier)
     else:
         switches = [f"{options.amplifier}.xmaz", f"{options.amplifier}.xmref"]
-    amplifier_power = autozero_amplifier_power(run_dir / "noise_autozero.dat", switches)
+    amplifier_power, autozero_unresolved = autozero_amplifier_power(run_dir / "noise_autozero.dat", switches)
 
     sel_density, sel_resistance = sel_switch_spectrum(run_dir / "noise_sel.dat", frequency, kelvin)
     sel_power = cds_weighted_power(frequency, sel_density, options.cds_interval)
@@ -458,6 +464,7 @@ def figures(run_dir, kelvin, options):
     result["follower_flicker_e"] = math.sqrt(flicker) / charge_gain
     result["follower_thermal_e"] = math.sqrt(thermal) / charge_gain
     result["devices_unresolved_pct"] = 100 * unresolved / total
+    result["autozero_unresolved_pct"] = 100 * autozero_unresolved
     if devices_in_netlist is not None:
         ranked = merge_fingers(ranked, devices_in_netlist)
     ranked = sorted([*ranked, (f"SEL switch of {options.pixel}, 4kT/R_on", sel_power)],

@@ -19,7 +19,8 @@ def names():
     """Every value the deck must print."""
     rows = [f"{probe}_{row}" for row in ROWS for probe in PROBES]
     pairs = [f"{pair}_{end}" for pair in PAIRS for end in ("min", "max")]
-    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "store_held_ke", "store_empty_ke", "store_warm_ke",
+    return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "store_held_ke", "store_generated_ke", "store_empty_ke",
+                           "store_warm_ke",
                            "store_first_ke", "sn_min_v", "tail_spacing_s"]
 
 
@@ -77,7 +78,8 @@ def figures(values):
         "cg_uv_per_e": volts_per_electron * 1e6,
         "first_row_error_e": (column["r0"] - column["warm"]) / volts_per_electron,
         "lag_e": (column["rlag"] - column["warm"]) / volts_per_electron,
-        "retention_loss_e": FULL_PACKET - (values["store_held_ke"] - values["store_empty_ke"]) * 1e3,
+        "retention_loss_e": (values["store_generated_ke"] - values["store_held_ke"]) * 1e3,
+        "packet_shortfall_e": FULL_PACKET - (values["store_generated_ke"] - values["store_empty_ke"]) * 1e3,
         "pair_max_v": max(abs(values[f"{pair}_{end}"]) for pair in PAIRS for end in ("min", "max")),
         "power_uw": (values["p33_w"] + values["p18_w"]) * 1e6,
         "signal_500e_mv": (values["out_hold_r500"] - values["out_hold_warm"]) * 1e3,

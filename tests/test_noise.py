@@ -105,12 +105,12 @@ def write_rows(run_dir, base_shift=0.0, inp_drift=0.0):
                                                          "v(xch.xamp.inn)": inn, "v(xch.xamp.inp)": inp})
 
 
-def write_autozero(run_dir, pole=AMPLIFIER_POLE):
+def write_autozero(run_dir, pole=AMPLIFIER_POLE, total_scale=1.0):
     frequency = grid(1.0, 1e10, per_decade=50)
     total = single_pole(frequency, AMPLIFIER_FLOOR, pole)
     columns = {"frequency": frequency}
     columns.update({name: np.sqrt(share) * total for name, share in AMPLIFIER_SHARES.items()})
-    columns["onoise_spectrum"] = total
+    columns["onoise_spectrum"] = total * total_scale
     write_table(run_dir / "noise_autozero.dat", columns)
 
 
@@ -551,6 +551,8 @@ BROKEN_ROWS = {
     "sel_other_grid": lambda run_dir: write_sel(run_dir, grid(1.0, 1e8)),
     "no_autozero": lambda run_dir: (run_dir / "noise_autozero.dat").unlink(),
     "autozero_not_converged": lambda run_dir: write_autozero(run_dir, pole=1e12),
+    "autozero_total_short": lambda run_dir: write_autozero(run_dir, total_scale=0.9),
+    "autozero_total_long": lambda run_dir: write_autozero(run_dir, total_scale=1.1),
     "autozero_no_switch": lambda run_dir: (run_dir / "noise_autozero.dat").write_text(
         (run_dir / "noise_autozero.dat").read_text().replace("xmref", "xmreg")),
 }

@@ -54,8 +54,9 @@ def bench_values(gains=GAINS, pairs=None, approaches=None):
         values[f"{pair}_max"] = 1.0 + 0.02 * index
     values.update(pairs or {})
 
-    # 499.5 e- of the 500 e- packet still in the photodiode at its transfer; the dark store gains 1.5 e- over the pause
-    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5025, store_empty_ke=0.003, sn_min_v=0.12,
+    # the 500 e- packet arrives 1 e- short and loses 0.5 e- more while held; the dark store gains 1.5 e- over the pause
+    values.update(p33_w=9.5e-6, p18_w=31.0e-6, vclamp_v=0.45, store_held_ke=0.5015, store_generated_ke=0.502,
+                  store_empty_ke=0.003, sn_min_v=0.12,
                   store_warm_ke=0.002, store_first_ke=0.0035, tail_spacing_s=TAIL_SPACING)
     return values
 
@@ -83,6 +84,7 @@ def test_figures():
     assert result["signal_500e_mv"] == pytest.approx(0.78 * 0.965 * 16 * 25, rel=1e-6)
     assert result["dark_pedestal_mv"] == pytest.approx(10 + 0.78 * 30, rel=1e-6)
     assert result["retention_loss_e"] == pytest.approx(0.5, abs=1e-9)
+    assert result["packet_shortfall_e"] == pytest.approx(1.0, abs=1e-9)
     assert result["outa_min_v"] == pytest.approx(0.44, rel=1e-9)
     assert result["settle_mv"] == pytest.approx(0.5, rel=1e-6)
     assert result["sn_min_v"] == pytest.approx(0.12, rel=1e-9)
@@ -173,7 +175,7 @@ def test_packet_no_larger_than_dark_leaves_gain_error_out():
 
 def test_retention_gain_is_negative_loss():
     values = bench_values()
-    values["store_held_ke"] = 0.5045
+    values["store_held_ke"] = 0.5035
     assert run(values)["retention_loss_e"] == pytest.approx(-1.5, abs=1e-9)
 
 
