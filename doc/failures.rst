@@ -638,3 +638,24 @@ At L 0.15 um with the 3.4 fF node, the noise bench gave 1.96 e- at tt, under the
 mV at ss_hot, but a 500 e- packet held in the photodiode lost 0.993 e- over a row at ff_hot against the 1 e-
 retention limit (0.959 e- at 0.2 um and 0.929 e- at 0.25 um, readout at ff_hot, signoff sim of 2026-12-20). The
 follower is at 0.2 um, which reads 2.13 e- at tt and settles within 1.26 mV at ss_hot.
+
+Retention counting the bench photodiode's refill
+------------------------------------------------
+With the 9.3 us row and the follower at 0.2 um, the retention row read 1.04 e- at ff_hot against 1 e- (readout,
+signoff sim of 2026-12-20, extracted blocks). Its waveforms show no loss while the packet is held: the store stays
+at 503.48 ke- within 0.001 e- from just after the packet is generated to just before its transfer. The shortfall
+came earlier. After each transfer the nearly empty store lets PD float 4.7 mV above its pinned level, and when the
+packet arrives PD is pulled back down through the 35 aF that the bench photodiode keeps at PD, which takes 1.03 e-
+from the store. That is a property of the bench model near empty, not a packet leaking through the off transfer
+gate, and it also explains why the figure moved with the follower's length, which sets where PD floats. The row now
+counts the packet from the end of its generation to just before its transfer, and the readout prints the refill
+apart as packet_shortfall_e.
+
+Frozen amplifier noise at ff_cold
+---------------------------------
+At ff_cold the first estimate of the amplifier's noise frozen at auto-zero stopped with "the AZ switches carry more
+noise than the total" (noise bench, signoff sim of 2026-12-20). It took the total spectrum across the inputs less
+the two AZ switches', and above about 100 MHz the fully-on TRACK switch, whose thermal spectrum the kit gives as
+nan there, takes 2.5% off the total, so the difference went negative. The estimate now adds up every device's own
+spectrum except the AZ switches', as the amplify run does, and checks that the devices account for the total
+within 5% (-2.5% at ff_cold, 0.0% elsewhere).
