@@ -643,7 +643,7 @@ Retention counting the bench photodiode's refill
 ------------------------------------------------
 With the 9.3 us row and the follower at 0.2 um, the retention row read 1.04 e- at ff_hot against 1 e- (readout,
 signoff sim of 2026-12-20, extracted blocks). Its waveforms show no loss while the packet is held: the store stays
-at 503.48 ke- within 0.001 e- from just after the packet is generated to just before its transfer. The shortfall
+at 503.48 e- within 0.001 e- from just after the packet is generated to just before its transfer. The shortfall
 came earlier. After each transfer the nearly empty store lets PD float 4.7 mV above its pinned level, and when the
 packet arrives PD is pulled back down through the 35 aF that the bench photodiode keeps at PD, which takes 1.03 e-
 from the store. That is a property of the bench model near empty, not a packet leaking through the off transfer
