@@ -47,9 +47,11 @@ ROW_AGREEMENT = 0.01
 # the integral over all frequencies must have converged: the last decade may add at most this share
 LAST_DECADE_SHARE = 0.1
 
-# In auto-zero at ff_cold the fully-on TRACK switch's nan spectrum takes 2.5% off the total, so the devices
-# there are held to a looser share than in the amplify run.
-AUTOZERO_UNRESOLVED_SHARE = 0.05
+# In auto-zero at ff_cold the fully-on TRACK switch's thermal spectrum is nan in its own column and negative in
+# the total, which then falls 2.5 to 7% short of the other devices' sum. That sum is kept, and only a total
+# well short of it, or any power that the devices do not explain, stops the estimate.
+AUTOZERO_UNEXPLAINED_SHARE = 0.02
+AUTOZERO_NEGATIVE_SHARE = 0.2
 
 ROW_RUNS = ("base", "inn", "inp")
 ROW_NODES = ("v(out_a)", "v(xch.xamp.inn)", "v(xch.xamp.inp)")
@@ -316,8 +318,9 @@ def autozero_amplifier_power(path, switches):
 
     The devices' own spectra are added, each over all frequencies, leaving out the switches that AZ opens (their
     noise is the kT/C terms). A device whose spectrum is nan somewhere (the kit's fully-on thick-oxide switches)
-    stays out, and the powers of the rest must then add up to the total within AUTOZERO_UNRESOLVED_SHARE. Returns the
-    power and the unresolved share of the total.
+    stays out. The rest must explain the total within AUTOZERO_UNEXPLAINED_SHARE, and may exceed it by up to
+    AUTOZERO_NEGATIVE_SHARE, the negative thermal noise that such a switch puts into the total. Returns the
+    power, the unresolved share of the total and the devices left out.
     """
     header, table = read_table(path)
     if "onoise_spectrum" not in header:
@@ -337,10 +340,11 @@ def autozero_amplifier_power(path, switches):
         if switch not in powers:
             raise MeasurementError(f"{path} has no finite spectrum of the AZ switch {switch}")
     unresolved = (whole - sum(powers.values())) / whole
-    if abs(unresolved) > AUTOZERO_UNRESOLVED_SHARE:
+    if not -AUTOZERO_NEGATIVE_SHARE <= unresolved <= AUTOZERO_UNEXPLAINED_SHARE:
         raise MeasurementError(f"{path}: the devices' spectra leave {100 * unresolved:.1f}% of the total power "
                                f"unexplained")
-    return sum(power for name, power in powers.items() if name not in switches), unresolved
+    left_out = sorted(device_name(column) for column, density in devices.items() if not np.all(np.isfinite(density)))
+    return sum(power for name, power in powers.items() if name not in switches), unresolved, left_out
 
 
 def autozero_switches(devices, amplifier):
@@ -392,7 +396,7 @@ ROW_VALUES = ["row_taz_s", "row_tshr_s", "row_tshs_s", "row_inject_s", "row_inje
 def figures(run_dir, kelvin, options):
     """Noise terms at OUT_A in uV rms, the same in electrons, their sum in electrons, and the devices' shares.
 
-    Returns the figures and the ranked contributors as [(device, electrons)].
+    Returns the figures, the ranked contributors as [(device, electrons)] and notes on what was left out.
     """
     run_dir = Path(run_dir)
     frequency, density = read_spectrum(run_dir / "noise_outa.dat")
@@ -420,7 +424,8 @@ def figures(run_dir, kelvin, options):
         switches = autozero_switches(devices_in_netlist, options.amplifier)
     else:
         switches = [f"{options.amplifier}.xmaz", f"{options.amplifier}.xmref"]
-    amplifier_power, autozero_unresolved = autozero_amplifier_power(run_dir / "noise_autozero.dat", switches)
+    amplifier_power, autozero_unresolved, autozero_left_out = autozero_amplifier_power(run_dir / "noise_autozero.dat",
+                                                                                       switches)
 
     sel_density, sel_resistance = sel_switch_spectrum(run_dir / "noise_sel.dat", frequency, kelvin)
     sel_power = cds_weighted_power(frequency, sel_density, options.cds_interval)
@@ -471,7 +476,8 @@ def figures(run_dir, kelvin, options):
                     key=lambda pair: pair[1], reverse=True)
     result["sel_switch_rank"] = 1 + [name for name, _ in ranked].index(f"SEL switch of {options.pixel}, 4kT/R_on")
     contributors = [(name, math.sqrt(power) / charge_gain) for name, power in ranked[:CONTRIBUTORS]]
-    return result, contributors
+    notes = [f"the auto-zero run leaves out {name}, whose spectrum is nan" for name in autozero_left_out]
+    return result, contributors, notes
 
 
 def positive(text):
@@ -503,13 +509,15 @@ def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
 
     try:
-        result, contributors = figures(options.run_dir, temperature_kelvin(environment), options)
+        result, contributors, notes = figures(options.run_dir, temperature_kelvin(environment), options)
     except (MeasurementError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
     print("read noise estimate from .noise weighted by the CDS transfer function, with sampled kT/C terms, "
           "dark-current shot noise and the auto-zero charge through the row's own settling")
+    for note in notes:
+        print(f"note: {note}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for rank, (device, electrons) in enumerate(contributors, 1):

@@ -105,11 +105,13 @@ def write_rows(run_dir, base_shift=0.0, inp_drift=0.0):
                                                          "v(xch.xamp.inn)": inn, "v(xch.xamp.inp)": inp})
 
 
-def write_autozero(run_dir, pole=AMPLIFIER_POLE, total_scale=1.0):
+def write_autozero(run_dir, pole=AMPLIFIER_POLE, total_scale=1.0, nan_device=False):
     frequency = grid(1.0, 1e10, per_decade=50)
     total = single_pole(frequency, AMPLIFIER_FLOOR, pole)
     columns = {"frequency": frequency}
     columns.update({name: np.sqrt(share) * total for name, share in AMPLIFIER_SHARES.items()})
+    if nan_device:
+        columns["onoise.m.xch.xamp.xmtrack.msky130_fd_pr__nfet_g5v0d10v5"] = np.full_like(frequency, np.nan)
     columns["onoise_spectrum"] = total * total_scale
     write_table(run_dir / "noise_autozero.dat", columns)
 
@@ -566,6 +568,18 @@ def test_broken_charge_runs_fail(tmp_path, capsys, fault):
     code, output = run(tmp_path, capsys)
     assert code != 0
     assert "noise:" in output.err
+
+
+def test_autozero_device_without_a_spectrum_is_named(tmp_path, capsys):
+    # a fully-on switch with a nan spectrum stays out, and the output says so; the total 5% short of the other
+    # devices' sum is the negative noise that such a switch puts into it
+    frequency = grid(1.0, 1e9)
+    write_run(tmp_path, frequency, single_pole(frequency, 50e-9, 700e3))
+    write_autozero(tmp_path, nan_device=True, total_scale=0.975)
+    code, output = run(tmp_path, capsys)
+    assert code == 0, output.err
+    assert "note: the auto-zero run leaves out xch.xamp.xmtrack" in output.out
+    assert "autozero_unresolved_pct = -5.1" in output.out
 
 
 def test_feedback_capacitor_checks_the_settled_step(tmp_path, capsys):
