@@ -2,9 +2,11 @@
 
 * levels
 * reset level: room above the photodiode's 0.1 V pinned level for the TX fall, within the follower pair
-* limit (COL is 1.71 V while RST is high at ss_cold); at 0.38 V the column source at ss_cold lost headroom,
-* and the gain error and the settling of the 500 e- row grew
-.param vrst=0.36
+* limit (1.47 V at ss_cold). A higher level leaves the sense node further above the photodiode's pinned
+* level after the reset kick, which cut the lag at ss_hot from 4.7 e- at 0.36 V to 3.5 e- at 0.40 V. It
+* costs the first dark row after a pause at ff_hot, which read 0.04 e- at 0.36 V, 2.9 e- at 0.40 V and
+* 9.4 e- at 0.44 V against 5 e-.
+.param vrst=0.40
 * TX holds a 500 e- packet for a whole row at 105 C only well below 0 V
 * RST low at -0.2 V kicks the sense node less than -0.5 V did, which is room for the TX fall.
 .param txlow=-1.75 rstlow=-0.2

@@ -56,7 +56,7 @@ xoutc COL GF OUTM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=8
 xrep REP RST VRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=0.5 nf=1
 + ad=1.218 as=1.218 pd=9.24 ps=9.24
 * about 27 fF; with its wiring and the switch's junction the node is about ten times the pixel's
-* drawn sense node of 3.4 fF, whose own capacitance is wiring
+* drawn sense node of 3.24 fF, whose own capacitance is wiring
 xrepcap REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * column clamp, on while SEL is low and while TX is high
@@ -68,7 +68,7 @@ xrepcap REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * replica sense node, so it tracks the dark level over the corners, and when TX falls COL only has the
 * signal step left to settle.
 * the pixel follower's size
-xclamp CLAMPD REP COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1
+xclamp CLAMPD REP COL COL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, as the pixel's select switch
 xclampsel CLAMPD SELB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1

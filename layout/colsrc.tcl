@@ -214,7 +214,7 @@ hwire metal3 [expr {$ys_mid + 0.21}] [expr {$xmid - 0.2}] 48.75 0.5
 device rep nfet_g5v0d10v5 0.5 10.5 w 4.2 l 0.5 nf 1 viagt 100
 device repcap cap_mim_m3_1 4.0 11.5 w 3.5 l 3.5
 # the pixel follower's length
-set clamp_l 0.2
+set clamp_l 0.15
 device clamp pfet_01v8 5.3 6.6 w 0.42 l $clamp_l nf 1 viagb 100
 device clampsw nfet_g5v0d10v5 9.9 6.4 w 0.42 l 0.5 nf 2 viagl 100 viagr 100
 

@@ -25,7 +25,7 @@ device sel nfet_g5v0d10v5 1.235 -0.34 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
 # Source (COL) on the left, drain on the right. The source side is 0.305 um long, since the butted
 # n-well tap must keep 0.3 um from the gate (poly.6). The contacts, tap and well follow the
 # schematic's length sf_l.
-set sf_l 0.2
+set sf_l 0.15
 set gate_edge [expr {$sf_l / 2.0}]
 set source_x [expr {-$gate_edge - 0.14}]
 set drain_x [expr {$gate_edge + 0.14}]
@@ -74,7 +74,9 @@ set comb_rows 4
 set comb_left -1.88
 set comb_right 2.415
 set comb_vss_x [expr {$comb_left + 0.7}]
-set comb_sn_x 1.5
+# 3.24 fF at tt: a lighter node reads less noise, but the lag at ff_hot grows as the node gets
+# lighter (4.6 e- here, 4.8 e- at 3.03 fF against 5 e-)
+set comb_sn_x 1.25
 proc row {layer y x1 x2} {
     rect $layer $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
 }
