@@ -20,8 +20,8 @@ xbias IBIAS VREF VCLAMP ICOL VBP VBPC VBN VBNC VDD18 VSS bias
 
 * Estimated loads of what is not drawn. They are parasitics, not devices, so they stay plain capacitors.
 * The drawn blocks bring their own wiring from extraction, the pixel's into every one of the 1021 array copies.
-* column line: about 5 mm of met1 across the array, 2.5 pF less the 0.47 pF that the array's drawn pixels
-* already put on COL (0.46 fF each)
+* column line: about 5 mm of met1 across the array, 2.5 pF less the 0.5 pF that the array's drawn pixels
+* already put on COL (0.50 fF each)
 ccol COL VSS 2.0p
 * the unselected pixels' photodiode sides
 coffpd OFF_PD VSS 0.1f

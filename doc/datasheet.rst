@@ -6,8 +6,9 @@ packet of up to 500 electrons into a step on its sense node, a thin-oxide PMOS s
 its own source copies that step onto the column line, a folded-cascode amplifier with a capacitive gain of 16
 amplifies it, and a clamp-and-sample CDS stage puts the difference between the reset and signal levels on the
 200 fF sampling capacitor of the column ADC. The thin-oxide follower brings a thin gate oxide and a small
-flicker coefficient to the sense node, and with its well on its source it has no body effect, so its gain is
-0.987 at tt. The channel reads 2.8 e- rms at tt and 3.5 e- rms at worst on about 54 uW.
+flicker coefficient to the sense node, and with its well on its source it has no body effect; at the kit's shortest length its gain is
+0.952 at tt. The channel reads 1.91 e- rms at tt and 3.55 e- rms at worst on about 54 uW; at 105 C most of
+that is the shot noise of the sense node's own dark current.
 
 Unless a line says otherwise, the figures below come from one sign-off run of 2026-12-20 (``signoff run
 signoff/hespix.toml``), in which the pixel, the column source and the column amplifier are simulated as Magic
@@ -37,7 +38,7 @@ Pins and supplies
      - bias current
    * - VRST
      - 3.3 V
-     - 0.36 V
+     - 0.40 V
      - sense-node reset level
    * - TXL
      - 3.3 V
@@ -93,26 +94,29 @@ The five corners of sign-off are tt (1.8 V, 3.3 V, 27 C), ss_cold (1.62 V, 2.97 
 Row timing
 ----------
 
-A row lasts 8.5 us. Times count from SEL rising; edges are 20 ns unless a line says otherwise.
+A row lasts 9.3 us. Times count from SEL rising; edges are 20 ns unless a line says otherwise.
 
 ::
 
-   t (us)   0     0.6 0.8      3.4     4.8 4.9 5.0   5.5          7.8 8.0   8.5
-   SEL      ____/'''''''''''''''''''''''''''''''''''''''''''''''''''''''\____
-   RST      ''''''''''\__ (falls over 0.2 us to -0.2 V) ___________________/''''
-   AZ       ____/''''''''''''''''\___________________________________________
-   SHR      ____/'''''''''''''''''''''''''\__________________________________
-   TRACK    ____/''''''''''''''''''''''''''''\______/''''''''''''''''''''\____
-   TX       _________________________________/'\.  (0.9 V, ramp, -1.75 V)____
-   SHS      ____/''''''''''''''''''''''''''''''''''''''''''''''''''\_________
+   t (us)   0     0.6 0.8      3.4          5.6 5.7 5.8   6.3          8.6 8.8   9.3
+   SEL      ____/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''''\____
+   RST      ''''''''''\__ (falls over 0.2 us to -0.2 V) _______________________/''''
+   AZ       ____/''''''''''''''''\_______________________________________________
+   SHR      ____/'''''''''''''''''''''''''''''\__________________________________
+   TRACK    ____/'''''''''''''''''''''''''''''''\______/''''''''''''''''''''\____
+   TX       ____________________________________/'\.  (0.9 V, ramp, -1.75 V)____
+   SHS      ____/''''''''''''''''''''''''''''''''''''''''''''''''''''''\_________
 
 RST is high whenever SEL is low, so an idle sense node sits at VRST and drains any overflow. AZ falls at
-3.4 us, 2.6 us after RST, when the column has settled on the reset level. SHR falls at 4.8 us and starts the
-3 us CDS interval that SHS ends at 7.8 us. TRACK holds the amplifier's input capacitors from 4.9 to 5.5 us, so
-the transfer neither drives the amplifier to a rail nor leaves the column a large step to settle, and the
-column clamp holds COL at the dark level while TX is high. TX rises at 5.0 us, stays high for 40 ns, steps to
-0.9 V, ramps to -0.3 V over 120 ns and steps to -1.75 V, which holds a packet at 105 C and lets the channel's
-charge drain to the sense node near the gate's threshold, so that little of it returns to the photodiode.
+3.4 us, 2.6 us after RST, when the column has settled on the reset level. SHR falls at 5.6 us and starts the
+3 us CDS interval that SHS ends at 8.6 us. The 2.2 us from AZ to SHR are at least 3.5 time constants of OUT_A with
+the 1 pF clamp on it (0.62 us at ss_hot), so OUT_A has settled on the charge that AZ froze before the reset
+sample, and the row's own transient carries at most 2.8% of that charge into the CDS difference. TRACK
+holds the amplifier's input capacitors from 5.7 to 6.3 us, so the transfer neither drives the amplifier to a rail
+nor leaves the column a large step to settle, and the column clamp holds COL at the dark level while TX is high. TX
+rises at 5.8 us, stays high for 40 ns, steps to 0.9 V, ramps to -0.3 V over 120 ns and steps to -1.75 V, which
+holds a packet at 105 C and lets the channel's charge drain to the sense node near the gate's threshold, so that
+little of it returns to the photodiode.
 
 Figures by corner
 -----------------
@@ -132,127 +136,161 @@ Every row of the specification and the channel's own rows, from the sign-off run
      - Source
    * - read noise (estimate), e- rms
      - at most 5
-     - 2.79
-     - 3.03
-     - 3.47
-     - 2.26
-     - 2.51
+     - 1.91
+     - 1.80
+     - 3.52
+     - 1.82
+     - 3.55
      - extracted
    * - read noise stretch, e- rms
      - at most 2 at tt
-     - 2.79 (missed)
-     -
-     -
-     -
-     -
+     - 1.91 (met)
+     - 
+     - 
+     - 
+     - 
      - extracted
    * - conversion gain at COL, uV/e-
      - at least 30
-     - 41.19
-     - 33.98
-     - 33.62
-     - 50.17
-     - 49.80
+     - 46.88
+     - 47.51
+     - 46.98
+     - 46.46
+     - 45.95
      - extracted
    * - largest follower terminal pair, V
      - at most 1.8
-     - 1.592
-     - 1.706
-     - 1.513
-     - 1.649
-     - 1.452
+     - 1.285
+     - 1.474
+     - 1.226
+     - 1.310
+     - 1.057
      - extracted
    * - column gain error from 16, %
      - at most 5
-     - 0.16
-     - 0.81
-     - 0.56
+     - 0.07
+     - 0.05
+     - 0.15
      - 0.13
-     - 0.36
+     - 0.08
      - extracted
    * - phase margin, amplify, deg
      - at least 55
-     - 98.8
-     - 91.6
-     - 103.0
-     - 96.1
-     - 96.1
+     - 96.9
+     - 102.1
+     - 99.3
+     - 94.9
+     - 94.8
      - extracted
    * - phase margin, auto-zero, deg
      - at least 55
-     - 80.9
-     - 63.3
-     - 84.9
-     - 75.5
-     - 75.4
+     - 74.2
+     - 78.6
+     - 76.4
+     - 69.4
+     - 69.2
      - extracted
    * - power, uW
      - at most 60 at tt
      - 53.8
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - extracted
    * - model conversion gain against the transistors, %
      - at most 5
-     - 0.94
-     - 0.77
-     - 0.87
-     - 1.21
-     - 1.21
+     - 1.07
+     - 1.07
+     - 1.12
+     - 1.09
+     - 1.08
      - model
    * - held CDS signal of 500 e-, mV
      - at least 228
-     - 302.6
-     - 247.8
-     - 245.5
-     - 369.9
-     - 366.7
+     - 286.3
+     - 289.1
+     - 285.9
+     - 284.4
+     - 281.3
      - extracted
-   * - first dark row after a pause, e-
+   * - first dark row after a 200 us pause, e-
      - within 5
-     - -0.22
+     - 0.09
+     - -0.32
+     - 0.11
      - 0.00
-     - 0.57
-     - -0.58
-     - 0.68
+     - 2.89
      - extracted
    * - lag of a dark row after 500 e-, e-
      - within 5
-     - 2.65
-     - 2.65
-     - 3.18
-     - 2.41
-     - 4.24
+     - 1.60
+     - 1.49
+     - 3.53
+     - 1.81
+     - 4.59
      - extracted
    * - OUT_A settling before SHS, mV
      - at most 2
-     - 0.68
-     - 1.25
-     - 1.61
-     - 0.25
-     - 1.21
+     - 0.13
+     - 0.16
+     - 1.01
+     - 0.02
+     - 0.52
      - extracted
    * - lowest OUT_A in the row, V
      - at least 0.47
-     - 0.543
-     - 0.613
-     - 0.557
-     - 0.534
-     - 0.482
+     - 0.552
+     - 0.614
+     - 0.553
+     - 0.555
+     - 0.494
      - extracted
-   * - packet lost or gained in a row, e-
+   * - held packet lost or gained in a row, e-
      - within 1
-     - 0.56
-     - 0.34
-     - 0.66
-     - 0.42
-     - 0.83
+     - 0.000
+     - 0.000
+     - -0.001
+     - 0.000
+     - -0.001
+     - extracted
+   * - OUT_A's time constant between AZ and SHR, us
+     - 
+     - 0.48
+     - 0.48
+     - 0.62
+     - 0.36
+     - 0.49
+     - extracted
+   * - OUT_A still to come at SHR, mV
+     - 
+     - -0.17
+     - -0.09
+     - -0.35
+     - -0.05
+     - -0.28
+     - extracted
+   * - dark store gained over the pause, e-
+     - 
+     - -0.000
+     - -0.000
+     - 0.041
+     - -0.000
+     - -0.001
+     - extracted
+   * - span above rest with A0 of 70 dB, V
+     - 
+     - 0.75
+     - 0.55
+     - 0.55
+     - 0.95
+     - 0.95
      - extracted
 
-Over ten fixed-seed mismatch samples at tt, the follower pairs stay between 1.562 and 1.598 V and the column
-gain error between 0.05 and 0.30%. Every row is met except the stretch goal of 2 e- rms at tt.
+Over ten fixed-seed mismatch samples at tt, the follower pairs stay between 1.259 and 1.307 V and the column
+gain error between 0.04 and 0.22%. Every row is met, the stretch goal of 2 e- rms at tt too. The
+last four lines are the channel's own figures for reading, with no limit: 16 x CG x 500 e- is about 0.37 V, inside the
+span where the amplifier keeps 70 dB at every corner.
 
 The model
 ---------
@@ -286,61 +324,69 @@ charge step on the sense node of the same channel, read at COL 3 us later.
      - transistors, uV/e-
      - error, %
    * - tt
-     - 0.9876
-     - 3.80
-     - 1.35
-     - 41.45
-     - 41.06
-     - 0.94
+     - 0.9517
+     - 3.21
+     - 0.53
+     - 47.08
+     - 46.58
+     - 1.07
    * - ss_cold
-     - 0.9886
-     - 4.62
-     - 1.37
-     - 34.15
-     - 33.89
-     - 0.77
+     - 0.9656
+     - 3.23
+     - 0.53
+     - 47.68
+     - 47.17
+     - 1.07
    * - ss_hot
-     - 0.9869
-     - 4.63
-     - 1.33
-     - 34.01
-     - 33.72
-     - 0.87
+     - 0.9606
+     - 3.23
+     - 0.52
+     - 47.28
+     - 46.76
+     - 1.12
    * - ff_cold
-     - 0.9885
-     - 3.12
-     - 1.36
-     - 50.54
-     - 49.93
-     - 1.21
+     - 0.9391
+     - 3.19
+     - 0.54
+     - 46.68
+     - 46.18
+     - 1.09
    * - ff_hot
-     - 0.9862
-     - 3.13
-     - 1.31
-     - 50.27
-     - 49.67
-     - 1.21
+     - 0.9339
+     - 3.20
+     - 0.52
+     - 46.29
+     - 45.80
+     - 1.08
 
-At tt the sense node shares 0.16 fF with RST, 0.14 fF with TX, 0.02 fF with PD and 0.03 fF with VRST; 3.46 fF
-goes to ground, of which the MiM is the largest part. The ss corners carry their capacitors high and the ff
-corners low, which moves the conversion gain by a fifth each way.
+At tt the sense node shares 0.15 fF with RST, 0.14 fF with TX, 0.02 fF with PD and 0.02 fF with VRST;
+2.89 fF goes to ground, most of it the metal3 and metal4 comb. The comb is wiring, which Magic extracts at its
+typical capacitance at every corner, so the conversion gain stays within 3% over the corners, where the old MiM
+moved it by a fifth each way. A real comb follows the back end's thickness and spacing corners, which this flow
+does not model.
 
 The follower's 1/f noise follows Equation 3, S = K_F / (C_ox^2 W L f), fitted with a white floor to the
 gate-referred ``.noise`` spectrum of each lone follower. C_ox and the overlap C_e come from the lone followers'
 gate capacitances: the gate-drain part in saturation is the overlap C_e W, and the rest of the gate-source part is
-2/3 C_ox W L. At tt the fit gives C_ox = 8.5 fF/um2, C_e = 0.065 fF/um and K_F = 1.5e-26 for the drawn follower.
-Equation 5 then puts the optimum length at 1.7 um (tt) to 2.1 um (ss_hot) for this sense node.
+2/3 C_ox W L. At tt the fit gives C_ox = 8.5 fF/um2, C_e = 0.065 fF/um and K_F = 2.7e-27 for the drawn follower.
+Equation 5 then puts the optimum length at 1.39 um (ff_cold) to 1.47 um (ss_hot) for this sense node.
 
 The kit's flicker model does not scale as Equation 3 assumes. At W 0.42 um the fitted 1/f power rises from
 5.8e-10 V2 at L 0.15 um to 9.8e-10 V2 at 0.5 um and falls only to 3.9e-10 V2 at 3 um, 2.5 times over a length 6
 times as long. The sweep of the model (below) therefore finds the least noise at the shortest length, not at
-Equation 5's optimum, and a longer follower also fails to settle the column within the row beyond about 1.5 um.
+Equation 5's optimum, and a longer follower also fails to settle the column within the row beyond about 1.5 um. K_F
+of the drawn follower is small because the fit at L 0.15 um carries the kit's short-channel 1/f power.
 
 The noise budget adds, in e- rms and each weighted by one CDS behind the chain's measured corner frequency f_c,
 the follower's 1/f (Equations 5 and 6) and thermal noise (Equation 8's follower part), the column amplifier's
-thermal noise (the white part of its devices' own spectra at OUT_A in the channel's ``.noise`` run), and the kT/C
-of the 3.5 pF clamp and the 0.3 pF hold with the ADC capacitor. The noise bench's estimate of the same run is
-beside it.
+thermal noise (the white part of its devices' own spectra at OUT_A in the channel's ``.noise`` run), the kT/C of the
+1 pF clamp and of the 0.1 pF hold with the ADC capacitor, the kT/C that the auto-zero switches freeze on the two
+amplifier inputs through the share of its settled step that arrives between SHR and SHS, and the sense node's
+dark-current shot noise, sqrt(I_SN T / q), with I_SN the current that holds the sense node at its reset level in the
+model's channel run. Each input's frozen charge settles behind one pole, taken from the corner of its response in an
+ac run of the channel with AZ open and the clamp on OUT_A: 0.34 us at ff_cold to 0.59 us at ss_hot, so 2.2 us
+is at least 3.7 of them. The model leaves out the amplifier's own noise frozen at auto-zero, which the noise bench
+holds (below 0.1 e- at every corner). The noise bench's estimate of the same run is beside it.
 
 .. list-table::
    :header-rows: 1
@@ -352,53 +398,65 @@ beside it.
      - amplifier
      - clamp kT/C
      - hold kT/C
+     - auto-zero after SHR
+     - dark shot
      - model total
      - noise bench
    * - tt
-     - 376
-     - 2.26
-     - 0.97
-     - 0.96
-     - 0.06
-     - 0.19
-     - 2.65
-     - 2.79
-   * - ss_cold
-     - 299
-     - 2.56
-     - 0.86
-     - 1.07
-     - 0.06
+     - 516
+     - 1.35
+     - 0.66
+     - 0.98
+     - 0.11
      - 0.21
-     - 2.91
-     - 3.03
-   * - ss_hot
-     - 300
-     - 2.72
-     - 1.27
-     - 1.39
-     - 0.08
-     - 0.26
-     - 3.32
-     - 3.47
-   * - ff_cold
-     - 469
-     - 1.89
-     - 0.75
-     - 0.68
-     - 0.04
-     - 0.14
-     - 2.15
-     - 2.26
-   * - ff_hot
-     - 372
-     - 1.88
-     - 0.97
-     - 1.01
-     - 0.05
+     - 0.02
+     - 0.11
+     - 1.82
+     - 1.91
+   * - ss_cold
+     - 504
+     - 1.42
+     - 0.54
+     - 0.79
+     - 0.10
      - 0.18
-     - 2.36
-     - 2.51
+     - 0.02
+     - 0.11
+     - 1.73
+     - 1.80
+   * - ss_hot
+     - 400
+     - 1.37
+     - 0.73
+     - 1.13
+     - 0.13
+     - 0.23
+     - 0.07
+     - 2.89
+     - 3.48
+     - 3.52
+   * - ff_cold
+     - 676
+     - 1.34
+     - 0.61
+     - 0.88
+     - 0.10
+     - 0.18
+     - 0.00
+     - 0.11
+     - 1.73
+     - 1.82
+   * - ff_hot
+     - 507
+     - 1.25
+     - 0.80
+     - 1.28
+     - 0.13
+     - 0.23
+     - 0.03
+     - 2.86
+     - 3.48
+     - 3.55
 
 The five largest contributors of the noise bench at tt and ss_hot, each device's fingers added up, are these.
 
@@ -409,25 +467,34 @@ The five largest contributors of the noise bench at tt and ss_hot, each device's
      - tt, e- rms
      - ss_hot, e- rms
    * - pixel follower (pfet_01v8, gate SN)
-     - 2.41
-     - 2.95
+     - 1.47
+     - 1.52
    * - folding sink, right (nfet_01v8_lvt, 8 fingers)
-     - 0.67
-     - 0.86
+     - 0.62
+     - 0.65
    * - folding sink, left (nfet_01v8_lvt, 8 fingers)
-     - 0.64
-     - 0.82
-   * - input pair, one half (pfet_01v8_lvt, 4 fingers)
-     - 0.50
-     - 0.66
-   * - column source output cascode (pfet_g5v0d10v5, 8 fingers)
+     - 0.59
+     - 0.62
+   * - input pair, + half (pfet_01v8_lvt, 4 fingers)
      - 0.46
-     - 0.58
+     - 0.51
+   * - input pair, - half (pfet_01v8_lvt, 4 fingers)
+     - 0.41
+     - 0.44
 
-At ss_cold the TRACK switch comes second at 0.79 e-, since its thick-oxide gate has only about 1.3 V of drive there
-and its channel's thermal noise reaches the input capacitors; at ff_cold and ff_hot the order of the last places
-changes. The model stays 4 to 6% under the noise bench at every corner. The bench weights the whole spectrum at
-OUT_A, with the column source, the amplifier's 1/f and the auto-zero switch in it, which the budget leaves out.
+The order is the same at every corner. The model stays 1 to 5% under the noise bench at every corner. The bench
+weights the whole spectrum at OUT_A, with the column source, the amplifier's 1/f and the auto-zero switch in it,
+and holds the amplifier's noise frozen at auto-zero, all of which the budget leaves out.
+
+Dark current
+------------
+
+The sense node's two n+ junctions (the RST and TX diffusion, shared at its minimum) leak 0.45 pA at ss_hot and 0.44
+pA at ff_hot, and under 1 fA at 27 C and below (noise bench, sign-off run). Over the 3 us CDS interval that is about
+8.3 e- of dark signal, which enters only the signal sample, with 2.9 e- rms of shot noise, the largest term of the
+read noise at 105 C. No current through the off transfer gate into the photodiode is resolved at 105 C: with TX at
+-1, -1.75 and -2.5 V the current at PD stays the same within 0.03 fA (readout bench at ff_hot), which over a 10 ms
+exposure would be under about 2 e-.
 
 Photon transfer
 ---------------
@@ -435,20 +502,18 @@ Photon transfer
 The model's photon transfer draws Poisson packets of 0 to 500 e- in 50 e- steps, 4000 frames each with a fixed
 seed, and samples a reset and a signal level of each frame with the model's conversion gain and read noise
 (``hespix/ptc.py``). The variance of the CDS difference against its mean is a line whose slope is the conversion
-gain: at tt it gives 41.17 uV/e- against the model's 41.45. A swapped sample edge turns the signal negative,
+gain: at tt it gives 46.79 uV/e- against the model's 47.08. A swapped sample edge turns the signal negative,
 and the fit stops there with an error.
 
 Follower size
 -------------
 
-The drawn follower is W 0.42 um (the least width, as the specification asks) and L 0.5 um. The model's sweep
-over width and length, with the unselected followers on the column scaled alike, finds at tt 1.88 e- at W 0.42 um
-and L 0.15 um, and 1.66 e- at W 1.68 um and L 0.19 um, against 2.65 e- for the drawn follower. The noise bench
-on the channel with schematic pixels at L 0.15 um (the drawn sense-node wiring as an estimate) gave 2.15 e- at
-tt against 2.77 e- at L 0.5 um, so the shortest follower would not reach the 2 e- stretch either. The follower
-stays at 0.5 um, where the pixel and the column clamp's replica are drawn and signed off, and where its mismatch
-and short-channel behaviour are further from the kit's smallest bin; the read-noise limit of 5 e- is met with 30%
-to spare.
+The drawn follower is W 0.42 um (the least width, as the specification asks) and L 0.15 um, the kit's shortest. The
+model's sweep over width and length, with the unselected followers on the column scaled alike, finds at tt
+1.82 e- at W 0.42 um and L 0.15 um, the drawn size, and 1.69 e- at W 1.68 um and L 0.15 um, which the
+specification's least width rules out. On the noise bench at tt the follower read 2.17 e- at L 0.2 um with a 3.4 fF
+node, and reads 1.91 e- at L 0.15 um with the drawn 3.24 fF node (Design failures). The shortest follower also
+settles the column fastest (settle_mv 1.01 mV at ss_hot).
 
 Plots
 -----
@@ -482,29 +547,12 @@ The pixel, the column source and the column amplifier with its capacitors are dr
 ``layout/`` from the kit's device generators (``make layout``). Each passes DRC in Magic and KLayout and LVS in
 netgen in its own sign-off configuration, where one row holds it on its extracted layout at the five corners.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Area
-     - Own row
-     - Worst
-   * - pixel
-     - 11.2 um2
-     - conversion gain at COL, at least 32 uV/e-
-     - 34.06 uV/e- (ss_hot, block)
-   * - colsrc
-     - 2155 um2
-     - output current at COL 1.45 V, 3.9 to 4.8 uA
-     - 4.136 uA (ss_hot, block)
-   * - colamp
-     - 8350 um2
-     - closed-loop gain error from 16, at most 1.5%
-     - 0.115% (ff_cold, block)
+@@LAYOUTTABLE@@
 
 .. figure:: pixel_layout.png
 
-   The pixel: follower, RST, TX and SEL, and the 1 x 1 um sense-node MiM.
+   The pixel: follower, RST, TX and SEL, and the sense node's metal3 and metal4 comb, screened from RST and TX by
+   its VSS rows.
 
 .. figure:: colamp_layout.png
 
@@ -517,14 +565,12 @@ netgen in its own sign-off configuration, where one row holds it on its extracte
 Known limits
 ------------
 
-The stretch goal of 2 e- rms at tt is missed at 2.79 e-; the follower's 1/f noise alone is 2.24 e- with this
-sense node. The crossings of process, supply and temperature outside the five sign-off corners (ss, ff, sf and fs
-at -40 and 105 C with high or low supplies and passives) were run once with the readout bench on the extracted
-channel outside CI, and the stability bench with them: every row held, with the worst lag 3.92 e- at ff, 105 C and
-low supplies, the worst follower pairs 1.750 V at sf, -40 C and low supplies, and the least auto-zero phase margin
-58.7 deg at ss, -40 C with passives low.
+The conversion gain comes from the drawn comb's wiring capacitance, which the flow extracts at its typical value at
+every corner; the back end's own spread is not simulated. The schematic pixel holds no sense-node capacitance, so
+only the extracted channel gives the conversion gain. A row lasts 9.3 us, 0.8 us longer than before, so that OUT_A
+settles on the auto-zero charge before SHR; the CDS interval stays 3 us.
 
-OUT_A is still moving when SHS falls at the slow corners: at ss_hot, in the 500 e- row, by 1.7 mV over the last
-200 ns (the settle row allows 2 mV), because the sense node still sinks by about 0.2 mV/us from junction leakage
-and the tail of the transfer (0.14 mV over the last 0.8 us, readout bench waveforms of the sign-off run) and the
-column follows it. The dark rows drift by about half as much, so the steady dark row takes out most of it.
+The crossings of process, supply and temperature outside the five sign-off corners (ss, ff, sf and fs at -40 and
+105 C with high or low supplies and passives) were run once with the readout and stability benches on the extracted
+channel outside CI, before the sense node, the follower length, the clamp and the row timing of this design were
+changed; they have not been run on this design.

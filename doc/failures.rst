@@ -637,7 +637,9 @@ Follower at the kit's shortest length
 At L 0.15 um with the 3.4 fF node, the noise bench gave 1.96 e- at tt, under the 2 e- stretch, and settle_mv 1.07
 mV at ss_hot, but a 500 e- packet held in the photodiode lost 0.993 e- over a row at ff_hot against the 1 e-
 retention limit (0.959 e- at 0.2 um and 0.929 e- at 0.25 um, readout at ff_hot, signoff sim of 2026-12-20). The
-follower is at 0.2 um, which reads 2.13 e- at tt and settles within 1.26 mV at ss_hot.
+follower is at 0.2 um, which reads 2.13 e- at tt and settles within 1.26 mV at ss_hot. That retention figure was the bench
+photodiode's refill, not a loss ("Retention counting the bench photodiode's refill", below), and the follower is
+now at 0.15 um.
 
 Retention counting the bench photodiode's refill
 ------------------------------------------------
@@ -660,3 +662,19 @@ nan there, takes 2.5% off the total, so the difference went negative. The estima
 spectrum except the AZ switches', as the amplify run does. With the final pixel the total at ff_cold falls 7.3%
 short of that sum, which a first check within 5% either way also stopped on. The devices must now explain the total
 within 2%, and may exceed it by up to 20%, the negative noise of a fully-on switch, whose name the post prints.
+
+Lighter sense node with a higher reset level
+--------------------------------------------
+For the 2 e- stretch at tt, a 3.03 fF node with the follower at 0.2 um and VRST raised from 0.36 to 0.40 V read
+1.94 e- at tt, and at ss_hot its lag fell to 2.97 e- with settle_mv 1.33 mV, but a dark row after 500 e- read 4.84 e-
+of lag at ff_hot against 5 e- (readout and noise, signoff sim of 2026-12-20, extracted blocks). The reset level does
+not help the lag at ff_hot, which follows the node's capacitance: with a 3.24 fF node it read 4.62, 4.59 and 4.50 e-
+at 0.36, 0.40 and 0.44 V. The node is 3.24 fF and the follower 0.15 um, which read 1.91 e- at tt and 4.59 e- of lag
+at ff_hot.
+
+Reset level at 0.44 V
+---------------------
+With the 3.24 fF node and the follower at 0.15 um, VRST at 0.44 V cut the lag at ss_hot, but the first dark row
+after the 200 us pause read 9.39 e- at ff_hot against 5 e-, where it read 0.04 e- at 0.36 V and 2.89 e- at 0.40 V
+(readout at ff_hot, signoff sim of 2026-12-20). At ss_hot the lag read 4.70 e- at 0.36 V and 3.53 e- at 0.40 V, so
+VRST is 0.40 V.

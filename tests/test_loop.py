@@ -176,11 +176,12 @@ def test_levels_that_do_not_fall_fail(levels):
         lowest_level(levels, [70.0] * len(levels), 64)
 
 
-def test_garbled_level_fails(tmp_path):
-    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 2000, 300, 1e6))
+@pytest.mark.parametrize("run, gain", [("below100", 2000), ("above700", 10000)])
+def test_garbled_level_fails(tmp_path, run, gain):
+    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, gain, 300, 1e6))
     log = tmp_path / "run.log"
-    log.write_text(log.read_text().replace("outa_autozero_below100_v = ", "outa_autozero_below100_v = x"))
-    with pytest.raises(MeasurementError, match="below100"):
+    log.write_text(log.read_text().replace(f"outa_autozero_{run}_v = ", f"outa_autozero_{run}_v = x"))
+    with pytest.raises(MeasurementError, match=run):
         figures(tmp_path, 64, 70)
     assert run_post(tmp_path).returncode != 0
 
@@ -286,11 +287,3 @@ def test_clipped_levels_past_the_span_are_allowed():
 def test_levels_above_rest_that_do_not_rise_fail():
     with pytest.raises(MeasurementError, match="do not rise"):
         span_above_rest([0.5, 0.55, 0.55, 0.6], [80.0, 80.0, 80.0, 50.0], 70)
-
-
-def test_garbled_level_above_rest_fails(tmp_path):
-    write_bench(tmp_path, two_pole(FREQUENCY, 120, 5e3, 20e6), two_pole(FREQUENCY, 10000, 300, 1e6))
-    log = tmp_path / "run.log"
-    log.write_text(log.read_text().replace("outa_autozero_above700_v = ", "outa_autozero_above700_v = x"))
-    with pytest.raises(MeasurementError, match="above700"):
-        figures(tmp_path, 64, 70)
