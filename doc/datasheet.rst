@@ -547,7 +547,25 @@ The pixel, the column source and the column amplifier with its capacitors are dr
 ``layout/`` from the kit's device generators (``make layout``). Each passes DRC in Magic and KLayout and LVS in
 netgen in its own sign-off configuration, where one row holds it on its extracted layout at the five corners.
 
-@@LAYOUTTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Own row
+     - Worst
+   * - pixel
+     - 12.6 um2
+     - conversion gain at COL, at least 32 uV/e-
+     - 46.26 uV/e- (ff_hot, block)
+   * - colsrc
+     - 2155 um2
+     - output current at COL 1.45 V, 3.9 to 4.8 uA
+     - 4.136 uA (ss_hot, block)
+   * - colamp
+     - 8350 um2
+     - closed-loop gain error from 16, at most 1.5%
+     - 0.115% (ff_cold, block)
 
 .. figure:: pixel_layout.png
 

@@ -165,7 +165,9 @@ signoff/pixel.toml`, `colamp.toml`, `colsrc.toml`), DRC clean in Magic and KLayo
 
 | block | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | area |
 |---|---|---|---|---|---|---|---|---|
-@@BLOCKS@@
+| pixel | conversion gain at COL, 500 e- on SN | at least 32 uV/e- | 47.08 | 47.69 | 47.22 | 46.68 | 46.26 | 12.6 um2 |
+| colamp | closed-loop gain error from 16 | at most 1.5% | 0.074 | 0.036 | 0.059 | 0.115 | 0.049 | 8350 um2 |
+| colsrc | output current at COL 1.45 V | 3.9 to 4.8 uA | 4.348 | 4.208 | 4.136 | 4.563 | 4.476 | 2155 um2 |
 
 `doc/datasheet.rst` gives every row at each corner, the model's conversion gain and noise budget beside the
 benches', and the datasheet's plots. `signoff/pending` lists every row that is not met and every part of the
@@ -214,7 +216,7 @@ that lists it must then fail.
 | fault | slip | caught by |
 |---|---|---|
 | missing_input_unit | one of the amplifier's sixteen input units drawn as a dummy in the array map of `layout/colamp.tcl` | column_gain in `signoff/hespix.toml` |
-| sense_node_comb_rows | the sense-node comb drawn with eight rows instead of four in `layout/pixel.tcl`; the model's conversion gain at tt falls from 45.0 to 23.0 uV/e- (`signoff sim` of the model bench on a patched copy, with the follower at 0.2 um) | conversion_gain in `signoff/hespix.toml` (22.7 to 23.2 uV/e-) |
+| sense_node_comb_rows | the sense-node comb drawn with eight rows instead of four in `layout/pixel.tcl`; the model's conversion gain at tt falls from 47.1 to 24.4 uV/e- (`signoff sim` of the model bench on a patched copy, 2026-12-20) | conversion_gain in `signoff/hespix.toml` (23.9 to 24.7 uV/e-) |
 | pixel_well_floating | the strap from the follower's n-well tap to its source left out of `layout/pixel.tcl` | LVS in `signoff/pixel.toml` |
 
 ## Tools and use
