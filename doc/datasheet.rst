@@ -6,9 +6,9 @@ packet of up to 500 electrons into a step on its sense node, a thin-oxide PMOS s
 its own source copies that step onto the column line, a folded-cascode amplifier with a capacitive gain of 16
 amplifies it, and a clamp-and-sample CDS stage puts the difference between the reset and signal levels on the
 200 fF sampling capacitor of the column ADC. The thin-oxide follower brings a thin gate oxide and a small
-flicker coefficient to the sense node, and with its well on its source it has no body effect; at the kit's shortest length its gain is
-0.952 at tt. The channel reads 1.91 e- rms at tt and 3.55 e- rms at worst on about 54 uW; at 105 C most of
-that is the shot noise of the sense node's own dark current.
+flicker coefficient to the sense node, and with its well on its source it has no body effect; at the kit's
+shortest length its gain is 0.952 at tt. The channel reads 1.91 e- rms at tt and 3.55 e- rms at worst on about
+54 uW; at 105 C most of that is the shot noise of the sense node's own dark current.
 
 Unless a line says otherwise, the figures below come from one sign-off run of 2026-12-20 (``signoff run
 signoff/hespix.toml``), in which the pixel, the column source and the column amplifier are simulated as Magic
@@ -289,7 +289,8 @@ Every row of the specification and the channel's own rows, from the sign-off run
 
 Over ten fixed-seed mismatch samples at tt, the follower pairs stay between 1.259 and 1.307 V and the column
 gain error between 0.04 and 0.22%. Every row is met, the stretch goal of 2 e- rms at tt too. The
-last four lines are the channel's own figures for reading, with no limit: 16 x CG x 500 e- is about 0.37 V, inside the
+last four lines are the channel's own figures for reading, with no limit: 16 x CG x 500 e- is 0.37 to 0.38 V,
+inside the
 span where the amplifier keeps 70 dB at every corner.
 
 The model

@@ -125,7 +125,8 @@ schematics, at the corner named, unless the row says otherwise.
        that row's error.
      - conversion_gain wrong at hot corners
      - every row is taken against the steady dark row.
-     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 46.9/47.1 (tt), 47.5/47.7 (ss_cold), 47.0/47.2 (ss_hot), 46.5/46.8 (ff_cold), 46.0/46.3 (ff_hot) uV/e-. Met.
+     - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 46.9/47.1 (tt), 47.5/47.7 (ss_cold),
+       47.0/47.2 (ss_hot), 46.5/46.8 (ff_cold), 46.0/46.3 (ff_hot) uV/e-. Met.
    * - 16
      - The noise bench leaves the sense node at 0.07 to 0.14 V instead of its reset level.
      - noise estimate at the wrong operating point
@@ -207,7 +208,9 @@ schematics, at the corner named, unless the row says otherwise.
      - the noise post adds sqrt(I_SN T / q), with I_SN the current that the hold resistor supplies at the
        corner; the sense-node diffusion stays at the two gates' shared minimum, and the comb that replaced the
        MiM adds no junction.
-     - noise.sn_leakage_pa 0.445 pA at ss_hot, 0.438 pA at ff_hot, under 0.001 pA at the other corners; noise.dark_shot_e 2.89 e- (ss_hot), 2.86 e- (ff_hot), 0.11 e- at tt. read_noise met at every corner (case 10).
+     - noise.sn_leakage_pa 0.445 pA at ss_hot, 0.438 pA at ff_hot, under 0.001 pA at the other corners;
+       noise.dark_shot_e 2.89 e- (ss_hot), 2.86 e- (ff_hot), 0.11 e- at tt. read_noise met at every corner
+       (case 10).
    * - 27
      - With SHR still closed when AZ falls, OUT_A also drives the clamp capacitor and settles with a time
        constant of 1.0 to 1.3 us, so only 1.1 to 1.4 of them passed before SHR, and 26 to 36% of a charge on
@@ -217,19 +220,20 @@ schematics, at the corner named, unless the row says otherwise.
      - the residues come from three transients of the row with the clamp in place (a charge on INN, on INP,
        and neither), with the + input's kT/C and the amplifier's own noise frozen at AZ; the clamp is 1 pF
        (k about 0.76) and SHR falls 2.2 us after AZ in a 9.3 us row (AZ cannot move earlier, case 33).
-     - readout.outa_tau_us 0.36 us (ff_cold) to 0.62 us (ss_hot), so 2.2 us is at least 3.5 time constants; readout.outa_tail_mv at most 0.35 mV (ss_hot);
-       noise.inn_transfer_pct and inp_transfer_pct at most 2.8% (ss_hot); az_residue_e, inp_residue_e and
-       az_amplifier_e together at most 0.11 e- (ss_hot). Met.
+     - readout.outa_tau_us 0.36 us (ff_cold) to 0.62 us (ss_hot), so 2.2 us is at least 3.5 time constants;
+       readout.outa_tail_mv at most 0.35 mV (ss_hot); noise.inn_transfer_pct and inp_transfer_pct at most
+       2.8% (ss_hot); az_residue_e, inp_residue_e and az_amplifier_e together at most 0.11 e- (ss_hot). Met.
    * - 28
      - The sense node is 3.82 fF drawn, against the plan's 2.5 to 3 fF, so every noise term referred through
        the conversion gain is 1.3 to 1.8 times larger than it needs to be; the stretch is missed at 2.79 e-.
      - read_noise_stretch missed; margin of the main figure
      - the MiM is replaced by a metal3 and metal4 comb to VSS, drawn to 3.24 fF in all, which the lag of a
-       dark row after 500 e- at the hot corners bounds (a 2.9 fF node read 5.70 e- at ss_hot), with VRST raised
-       to 0.40 V for the room that the lag needs; the follower is at the kit's shortest length, 0.15 um, its
-       quietest (Design failures).
-     - readout.cg_uv_per_e 46.0 to 47.5 uV/e-, 1.40 times the old figure at ss_hot and 0.92 times at ff_hot; 16 x CG x 500 e- is 0.38 V against stability.a0_70db_span_v of
-       0.55 V (ss) to 0.95 V (ff); read_noise_stretch 1.91 e- at tt, met.
+       dark row after 500 e- at the hot corners bounds (a 2.9 fF node read 5.70 e- at ss_hot, a 3.03 fF node
+       4.84 e- at ff_hot), with VRST raised to 0.40 V, which cuts the lag at ss_hot; the follower is at the
+       kit's shortest length, 0.15 um, its quietest (Design failures).
+     - readout.cg_uv_per_e 46.0 to 47.5 uV/e-, 1.40 times the old figure at ss_hot and 0.92 times at ff_hot;
+       16 x CG x 500 e- is 0.38 V against stability.a0_70db_span_v of 0.55 V (ss) to 0.95 V (ff);
+       read_noise_stretch 1.91 e- at tt, met.
    * - 29
      - After a 200 us pause the first dark row read 6.53 e- at ff_hot: the bench photodiode's store gained
        about 5 fA over the pause.
@@ -238,8 +242,8 @@ schematics, at the corner named, unless the row says otherwise.
        a nearly empty store lets PD float a few mV above its pinned level, where the drawn diffusion leaks
        more than the constant the bench supplied. The bench now supplies that leakage as a function of PD's
        level, and the readout pauses 200 us.
-     - readout.dark_store_e at most 0.041 e- over the pause; readout.first_row_error_e worst 2.89 e- (ff_hot). Met. No dark
-       current through the off TX is resolved at 105 C (below about 0.03 fA).
+     - readout.dark_store_e at most 0.041 e- over the pause; readout.first_row_error_e worst 2.89 e- (ff_hot).
+       Met. No dark current through the off TX is resolved at 105 C (below about 0.03 fA).
    * - 30
      - A comment on the column source's lower output device said the edge of saturation where it runs in deep
        triode; the pixel's SEL switch had a nan thermal spectrum and dropped out of the estimate.

@@ -1,5 +1,6 @@
 Design failures
-========
+===============
+
 Each entry is a design attempt that failed on the way, with its cause and the fix that is now in the design.
 The figures are from the schematics. The earlier entries come from plain ngspice runs at block level; the later
 ones from `signoff sim` runs of the benches they name, and those on drawn blocks say so.
