@@ -487,6 +487,12 @@ The order is the same at every corner. The model stays 1 to 5% under the noise b
 weights the whole spectrum at OUT_A, with the column source, the amplifier's 1/f and the auto-zero switch in it,
 and holds the amplifier's noise frozen at auto-zero, all of which the budget leaves out.
 
+The dark current's shot noise, the + input's kT/C, the amplifier's noise frozen at auto-zero and the row's own
+settling of both inputs joined the estimate with this design. On the channel as it stood before (a 3.82 fF sense
+node with a MiM, the follower at 0.5 um, a 3.5 pF clamp and 1.4 us from AZ to SHR), they raised the figure from
+2.79 to 3.07 e- at tt and from 3.47 to 4.95 e- at ss_hot (``signoff sim`` of the noise bench, 2026-12-20, extracted
+channel).
+
 Dark current
 ------------
 
