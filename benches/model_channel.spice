@@ -1,8 +1,8 @@
 * hespix model: the channel's own figures at one corner, after reset_hold.spice and az_hold.spice
 * The deck that includes it reads the follower's current afterwards, since only it knows the device's name.
 
-* row times for the auto-zero residue
-.csparam taz={taz} tshs={tshs} vdd={vdd}
+* supply for the control block; the row times come from row.spice
+.csparam vdd={vdd}
 
 * unit currents into the amplifier's inputs, for the row's settling after AZ falls
 iinnprobe 0 xch.xamp.inn dc 0 ac 0

@@ -19,5 +19,5 @@ iinjectp 0 xch.xamp.inp dc 0 pwl(0 0 {tinject} 0 {tinject + 0.1*injectwidth} {in
 + {tinject + 0.9*injectwidth} {injectp*injectcurrent} {tinject + injectwidth} 0)
 
 * times that the control block prints for the post
-.csparam taz={taz} tshs={tshs} tedge={tedge} tinject={tinject} injectwidth={injectwidth}
+.csparam tinject={tinject} injectwidth={injectwidth}
 .csparam injectcharge={injectcharge} vdd={vdd}

@@ -39,4 +39,4 @@
 .param thold={tshs + 0.15u} tlate={tshs - 0.2u}
 
 * times that the benches' control blocks use
-.csparam tshr={tshr}
+.csparam taz={taz} tshr={tshr} tshs={tshs} tedge={tedge}

@@ -14,8 +14,6 @@ ABOVE_REST_MV = tuple(range(50, 1001, 50))
 BELOW_REST_MV = tuple(range(25, 301, 25))
 # a0_db is the least A0 from rest to 0.55 V above it
 SWING_TOP_MV = 550
-SWING_RUNS = ("autozero_rest",) + tuple(f"autozero_above{millivolts}" for millivolts in ABOVE_REST_MV
-                                        if millivolts <= SWING_TOP_MV)
 
 # The deck breaks the loop with "vprobe fb outa ac 1" (plus a DC shift in the swing runs) in the voltage run and injects
 # "iprobe 0 fb ac 1" into the feedback side in the current run.
@@ -137,16 +135,17 @@ def figures(folder, least_gain_db, span_gain_db):
         frequency, gain = read_loop(folder, run)
         results[f"pm_{config}_deg"] = phase_margin(frequency, gain)
 
+    rest = dc_gain_db(folder, "autozero_rest")
+    above = {millivolts: dc_gain_db(folder, f"autozero_above{millivolts}") for millivolts in ABOVE_REST_MV}
+
     # the worst over the signal swing is the figure
-    results["a0_db"] = min(dc_gain_db(folder, run) for run in SWING_RUNS)
+    results["a0_db"] = min([rest] + [gain for millivolts, gain in above.items() if millivolts <= SWING_TOP_MV])
 
     # above rest, as far as the amplifier keeps span_gain_db
     names = ["outa_autozero_rest_v"] + [f"outa_autozero_above{millivolts}_v" for millivolts in ABOVE_REST_MV]
     printed = read_log(Path(folder) / "run.log", names)
     levels = [printed[name] for name in names]
-    gains = [dc_gain_db(folder, "autozero_rest")]
-    gains += [dc_gain_db(folder, f"autozero_above{millivolts}") for millivolts in ABOVE_REST_MV]
-    span = span_above_rest(levels, gains, span_gain_db)
+    span = span_above_rest(levels, [rest, *above.values()], span_gain_db)
     if span is not None:
         results[f"a0_{span_gain_db:g}db_span_v"] = span
 
@@ -154,7 +153,7 @@ def figures(folder, least_gain_db, span_gain_db):
     names = ["outa_autozero_rest_v"] + [f"outa_autozero_below{millivolts}_v" for millivolts in BELOW_REST_MV]
     printed = read_log(Path(folder) / "run.log", names)
     levels = [printed[name] for name in names]
-    gains = [dc_gain_db(folder, "autozero_rest")]
+    gains = [rest]
     for millivolts in BELOW_REST_MV:
         gains.append(dc_gain_db(folder, f"autozero_below{millivolts}"))
         results[f"a0_below{millivolts}_db"] = gains[-1]

@@ -20,8 +20,7 @@ def names():
     rows = [f"{probe}_{row}" for row in ROWS for probe in PROBES]
     pairs = [f"{pair}_{end}" for pair in PAIRS for end in ("min", "max")]
     return rows + pairs + ["p33_w", "p18_w", "vclamp_v", "store_held_ke", "store_generated_ke", "store_empty_ke",
-                           "store_warm_ke",
-                           "store_first_ke", "sn_min_v", "tail_spacing_s"]
+                           "store_warm_ke", "store_first_ke", "sn_min_v", "tail_spacing_s"]
 
 
 def approach(samples, spacing):
