@@ -118,6 +118,11 @@ rises at 5.8 us, stays high for 40 ns, steps to 0.9 V, ramps to -0.3 V over 120 
 holds a packet at 105 C and lets the channel's charge drain to the sense node near the gate's threshold, so that
 little of it returns to the photodiode.
 
+The figures hold for rows read after SEL has been low for 60 us from power-up and after four warm-up rows, as in
+the readout bench. Rows begun sooner, with SEL low only between rows, read wrongly until the column source's held
+output gate has come to its level, because the gate starts at VDD33 on its 1 pF capacitor and is pulled down only
+while SEL is low.
+
 Figures by corner
 -----------------
 

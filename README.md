@@ -48,6 +48,11 @@ the photodiode side of the channel at nearly the same level whatever the packet 
 channel's charge drain to the sense node near the gate's threshold at every corner, so little of it goes back into
 the photodiode as lag. SHS falls at 8.6 us and SEL at 8.8 us.
 
+The figures hold for rows read after SEL has been low for 60 us from power-up and after four warm-up rows, as in
+the readout bench. Rows begun sooner, with SEL low only between rows, read wrongly until the column source's held
+output gate has come to its level, because the gate starts at VDD33 on its 1 pF capacitor and is pulled down only
+while SEL is low.
+
 | pin | domain | levels | meaning |
 |---|---|---|---|
 | VDD33, VDD18, VSS | | 3.3 V and 1.8 V, each within 10% | supplies |
