@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := pixel colamp colsrc
 
-.PHONY: all venv sim layout test pytest signoff pending datasheet clean
+.PHONY: all venv sim layout hvi-spacing test pytest signoff pending datasheet clean
 
 all: venv test
 
@@ -32,6 +32,13 @@ layout:
 		mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds || { tail -20 build/layout/$$cell/magic.log; exit 1; }; \
 	done
 
+# the kit's rule hvdifftap.23 on each drawn block, which signoff's KLayout deck does not hold
+hvi-spacing: layout
+	@for cell in $(LAYOUTS); do \
+		klayout -b -rd input=$(abspath build/layout/$$cell.gds) -rd report=$(abspath build/layout/$$cell.hvi.lyrdb) \
+			-r layout/hvi_spacing.drc || exit 1; \
+	done
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
@@ -50,7 +57,7 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-test: pytest pending signoff
+test: pytest pending hvi-spacing signoff
 
 clean:
 	rm -rf build spec

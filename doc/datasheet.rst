@@ -10,7 +10,7 @@ flicker coefficient to the sense node, and with its well on its source it has no
 shortest length its gain is 0.952 at tt. The channel reads 1.91 e- rms at tt and 3.55 e- rms at worst on about
 54 uW; at 105 C most of that is the shot noise of the sense node's own dark current.
 
-Unless a line says otherwise, the figures below come from one sign-off run of 2026-12-20 (``signoff run
+Unless a line says otherwise, the figures below come from one sign-off run of 2026-12-24 (``signoff run
 signoff/hespix.toml``), in which the pixel, the column source and the column amplifier are simulated as Magic
 extracts them from their layouts (devices and wiring capacitance) and the CDS stage and the bias from their
 schematics. Each figure is marked *extracted* (that channel), *model* (the Python model, fitted at the same
@@ -157,11 +157,11 @@ Every row of the specification and the channel's own rows, from the sign-off run
      - extracted
    * - conversion gain at COL, uV/e-
      - at least 30
-     - 46.88
+     - 46.89
      - 47.51
-     - 46.98
-     - 46.46
-     - 45.95
+     - 46.97
+     - 46.43
+     - 45.97
      - extracted
    * - largest follower terminal pair, V
      - at most 1.8
@@ -174,10 +174,10 @@ Every row of the specification and the channel's own rows, from the sign-off run
    * - column gain error from 16, %
      - at most 5
      - 0.07
-     - 0.05
-     - 0.15
-     - 0.13
      - 0.08
+     - 0.19
+     - 0.13
+     - 0.07
      - extracted
    * - phase margin, amplify, deg
      - at least 55
@@ -205,39 +205,39 @@ Every row of the specification and the channel's own rows, from the sign-off run
      - extracted
    * - model conversion gain against the transistors, %
      - at most 5
-     - 1.07
-     - 1.07
-     - 1.12
      - 1.09
-     - 1.08
+     - 1.06
+     - 0.97
+     - 1.11
+     - 1.09
      - model
    * - held CDS signal of 500 e-, mV
      - at least 228
-     - 286.3
+     - 286.4
      - 289.1
-     - 285.9
-     - 284.4
-     - 281.3
+     - 285.8
+     - 284.2
+     - 281.4
      - extracted
    * - first dark row after a 200 us pause, e-
      - within 5
-     - 0.09
-     - -0.32
-     - 0.11
      - 0.00
-     - 2.89
+     - 0.88
+     - 0.13
+     - -0.02
+     - 3.00
      - extracted
    * - lag of a dark row after 500 e-, e-
      - within 5
-     - 1.60
-     - 1.49
-     - 3.53
-     - 1.81
-     - 4.59
+     - 1.77
+     - 1.66
+     - 3.24
+     - 2.46
+     - 4.72
      - extracted
    * - OUT_A settling before SHS, mV
      - at most 2
-     - 0.13
+     - 0.14
      - 0.16
      - 1.01
      - 0.02
@@ -248,13 +248,13 @@ Every row of the specification and the channel's own rows, from the sign-off run
      - 0.552
      - 0.614
      - 0.553
-     - 0.555
+     - 0.556
      - 0.494
      - extracted
    * - held packet lost or gained in a row, e-
      - within 1
      - 0.000
-     - 0.000
+     - -0.000
      - -0.001
      - 0.000
      - -0.001
@@ -293,7 +293,7 @@ Every row of the specification and the channel's own rows, from the sign-off run
      - extracted
 
 Over ten fixed-seed mismatch samples at tt, the follower pairs stay between 1.259 and 1.307 V and the column
-gain error between 0.04 and 0.22%. Every row is met, the stretch goal of 2 e- rms at tt too. The
+gain error between 0.03 and 0.15%. Every row is met, the stretch goal of 2 e- rms at tt too. The
 last four lines are the channel's own figures for reading, with no limit: 16 x CG x 500 e- is 0.37 to 0.38 V,
 inside the
 span where the amplifier keeps 70 dB at every corner.
@@ -330,40 +330,40 @@ charge step on the sense node of the same channel, read at COL 3 us later.
      - transistors, uV/e-
      - error, %
    * - tt
-     - 0.9517
+     - 0.9518
      - 3.21
      - 0.53
      - 47.08
      - 46.58
-     - 1.07
+     - 1.09
    * - ss_cold
-     - 0.9656
+     - 0.9658
      - 3.23
      - 0.53
-     - 47.68
-     - 47.17
-     - 1.07
+     - 47.69
+     - 47.19
+     - 1.06
    * - ss_hot
-     - 0.9606
+     - 0.9597
      - 3.23
      - 0.52
-     - 47.28
-     - 46.76
-     - 1.12
+     - 47.23
+     - 46.78
+     - 0.97
    * - ff_cold
-     - 0.9391
+     - 0.9392
      - 3.19
      - 0.54
      - 46.68
-     - 46.18
-     - 1.09
+     - 46.17
+     - 1.11
    * - ff_hot
-     - 0.9339
+     - 0.9340
      - 3.20
      - 0.52
-     - 46.29
+     - 46.30
      - 45.80
-     - 1.08
+     - 1.09
 
 At tt the sense node shares 0.15 fF with RST, 0.14 fF with TX, 0.02 fF with PD and 0.02 fF with VRST;
 2.89 fF goes to ground, most of it the metal3 and metal4 comb. The comb is wiring, which Magic extracts at its
@@ -556,8 +556,12 @@ Layout
 ------
 
 The pixel, the column source and the column amplifier with its capacitors are drawn by Magic Tcl scripts in
-``layout/`` from the kit's device generators (``make layout``). Each passes DRC in Magic and KLayout and LVS in
-netgen in its own sign-off configuration, where one row holds it on its extracted layout at the five corners.
+``layout/`` from the kit's device generators (``make layout``). Each passes DRC in Magic's full rules and the
+kit's KLayout deck, and LVS in netgen, in its own sign-off configuration, where one row holds it on its extracted
+layout at the five corners. The kit's rule hvdifftap.23 (a diffusion or tap outside hvi at least 0.18 um from its
+edge), which that KLayout deck does not hold, finds nothing on any of the three in ``make hvi-spacing``, which the
+test command runs. The pixel's figures are from its sign-off run of 2026-12-24, the other two blocks' from theirs of
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -599,6 +603,13 @@ The conversion gain comes from the drawn comb's wiring capacitance, which the fl
 every corner; the back end's own spread is not simulated. The schematic pixel holds no sense-node capacitance, so
 only the extracted channel gives the conversion gain. A row lasts 9.3 us, 0.8 us longer than before, so that OUT_A
 settles on the auto-zero charge before SHR; the CDS interval stays 3 us.
+
+The lag and first-dark-row figures carry a spread of up to about 1 e- that the circuit does not explain. Moving the
+pixel's substrate tap by 0.01 um, which changed the extracted sense node by 0.05 aF and the pixel's conversion gain
+by at most 0.02 uV/e-, moved the lag at ff_hot from 4.59 to 4.72 e- and at ff_cold from 1.81 to 2.46 e-, the first
+dark row at ss_cold from -0.32 to 0.88 e-, and the lag of one mismatch sample at tt from 1.54 to 2.60 e- (sign-off
+runs of both layouts, 2026-12-24, extracted). Its source has not been looked for; the lag at ff_hot is 0.28 e- inside
+its 5 e- limit.
 
 The crossings of process, supply and temperature outside the five sign-off corners (ss, ff, sf and fs at -40 and
 105 C with high or low supplies and passives) were run once with the readout and stability benches on the extracted

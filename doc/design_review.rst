@@ -6,7 +6,7 @@ The plan was reviewed by reading before any circuit existed, the first whole cha
 own runs (cases 26 to 30). Cases 31 to 35, from the review of the later CMS mode, belong to that mode, which is not
 built yet. Each finding below has the case
 that failed, its severity, the fix or the reason for none, and the run that now covers it with the figure that
-run gave. Every figure is from the sign-off run of 2026-12-20 (``signoff run signoff/hespix.toml``) with the
+run gave. Every figure is from the sign-off run of 2026-12-24 (``signoff run signoff/hespix.toml``) with the
 pixel, the column source and the column amplifier extracted from their layouts and the CDS stage and the bias as
 schematics, at the corner named, unless the row says otherwise.
 "Worst" means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
@@ -40,7 +40,7 @@ schematics, at the corner named, unless the row says otherwise.
      - breaks column_gain at 500 e-
      - a comb of metal3 and metal4 wiring to VSS in the drawn pixel (case 28); the extracted node is 3.24 fF
        at tt.
-     - readout.cg_uv_per_e: 46.0 (ff_hot) to 47.5 uV/e- (ss_cold); gain error worst 0.15% (ss_hot). Met.
+     - readout.cg_uv_per_e: 46.0 (ff_hot) to 47.5 uV/e- (ss_cold); gain error worst 0.19% (ss_hot). Met.
    * - 4
      - A standard-threshold input pair with VREF at 0.5 V leaves the tail in triode at ss_cold and 1.62 V, and
        A0 falls to about 52 dB.
@@ -48,12 +48,12 @@ schematics, at the corner named, unless the row says otherwise.
      - pfet_01v8_lvt input pair, L 1.5 um; VREF from an lvt diode; lvt folding sinks with about 70 mV over
        Vdsat.
      - stability.a0_db: worst 70.7 dB (ss_cold, from rest to 0.55 V above it); readout.gain_error_pct worst
-       0.15% (ss_hot). Met.
+       0.19% (ss_hot). Met.
    * - 5
      - The gain-error budget did not close: 17/A0 at 57 dB is 2.4% alone, with settling after TX on top.
      - degrades column_gain margin
      - A0 above 64 dB over the output range at every corner; settling after TX held by its own row (case 12).
-     - readout.gain_error_pct: worst 0.15% (ss_hot), 0.04 to 0.22% over ten mismatch samples. Met.
+     - readout.gain_error_pct: worst 0.19% (ss_hot), 0.03 to 0.15% over ten mismatch samples. Met.
    * - 6
      - The column's time constant leaves COL tens of millivolts off when AZ falls, so the first row clips and
        the dark offset depends on the previous frame.
@@ -95,7 +95,7 @@ schematics, at the corner named, unless the row says otherwise.
      - the column source stays on, and while SEL is low the column clamp takes its current and holds COL where
        the selected pixel puts it during reset. The readout bench pauses 200 us (case 29) with 100 nA of array
        leakage on COL after its warm-up rows.
-     - readout.first_row_error_e against a steady dark row: worst 2.89 e- (ff_hot). Met.
+     - readout.first_row_error_e against a steady dark row: worst 3.00 e- (ff_hot). Met.
    * - 12
      - While TX is high the sense node rises 0.38 V, COL follows by 0.165 V and drives OUT_A to its low rail;
        OUT_A still moves 6.5 mV in the last 0.2 us before SHS.
@@ -119,14 +119,14 @@ schematics, at the corner named, unless the row says otherwise.
      - breaks first_row_dark, column_gain at ff_hot, image lag
      - the bench photodiode supplies the gate's overlap charge apart from its store, fitted at each corner by
        AC runs in the readout bench, so only the channel's current fills or empties it.
-     - readout.first_row_error_e worst 2.89 e- (own row first_row_dark, met); readout.lag_e, see case 25.
+     - readout.first_row_error_e worst 3.00 e- (own row first_row_dark, met); readout.lag_e, see case 25.
    * - 15
      - The readout takes the first row after the pause as its dark reference, so its conversion gain inherits
        that row's error.
      - conversion_gain wrong at hot corners
      - every row is taken against the steady dark row.
      - readout.cg_uv_per_e against noise.charge_gain_uv_per_e/16: 46.9/47.1 (tt), 47.5/47.7 (ss_cold),
-       47.0/47.2 (ss_hot), 46.5/46.8 (ff_cold), 46.0/46.3 (ff_hot) uV/e-. Met.
+       47.0/47.2 (ss_hot), 46.4/46.8 (ff_cold), 46.0/46.3 (ff_hot) uV/e-. Met.
    * - 16
      - The noise bench leaves the sense node at 0.07 to 0.14 V instead of its reset level.
      - noise estimate at the wrong operating point
@@ -197,7 +197,7 @@ schematics, at the corner named, unless the row says otherwise.
      - a shaped TX fall: 40 ns high, a step to 0.9 V, a 120 ns ramp to -0.3 V and a step to -1.75 V, so the
        channel's charge drains to the sense node near the gate's threshold at every corner; VRST 0.40 V and
        RST low -0.2 V for room above the pinned level.
-     - own row: readout.lag_e 1.49 (ss_cold) to 4.59 e- (ff_hot) against 5 e-. Met. The lag at ff_hot
+     - own row: readout.lag_e 1.66 (ss_cold) to 4.72 e- (ff_hot) against 5 e-. Met. The lag at ff_hot
        grows as the sense node gets lighter and bounds it (case 28).
 
    * - 26
@@ -242,7 +242,7 @@ schematics, at the corner named, unless the row says otherwise.
        a nearly empty store lets PD float a few mV above its pinned level, where the drawn diffusion leaks
        more than the constant the bench supplied. The bench now supplies that leakage as a function of PD's
        level, and the readout pauses 200 us.
-     - readout.dark_store_e at most 0.041 e- over the pause; readout.first_row_error_e worst 2.89 e- (ff_hot).
+     - readout.dark_store_e at most 0.041 e- over the pause; readout.first_row_error_e worst 3.00 e- (ff_hot).
        Met. No dark current through the off TX is resolved at 105 C (below about 0.03 fA).
    * - 30
      - A comment on the column source's lower output device said the edge of saturation where it runs in deep

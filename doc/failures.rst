@@ -679,3 +679,14 @@ With the 3.24 fF node and the follower at 0.15 um, VRST at 0.44 V cut the lag at
 after the 200 us pause read 9.39 e- at ff_hot against 5 e-, where it read 0.04 e- at 0.36 V and 2.89 e- at 0.40 V
 (readout at ff_hot, signoff sim of 2026-12-20). At ss_hot the lag read 4.70 e- at 0.36 V and 3.53 e- at 0.40 V, so
 VRST is 0.40 V.
+
+Substrate tap too near the select's hvi
+---------------------------------------
+The pixel's substrate tap under the select's source was drawn 0.17 um below the lower edge of the select's hvi,
+where the kit's rule hvdifftap.23 asks for 0.18 um between hvi and a diffusion or tap outside it. Neither Magic's
+rules nor the kit's KLayout deck that signoff runs hold that rule, so the block passed its sign-off DRC; a KLayout
+run of the rule on the drawn pixel, outside the project, reported it. The tap, its contact and its li now lie
+0.01 um lower, 0.18 um from the hvi, and ``make hvi-spacing`` runs the rule on every drawn block. The pixel's
+conversion gain moved by at most 0.02 uV/e- at any corner (block, sign-off runs of both layouts, 2026-12-24). On the
+extracted channel the sense node moved by 0.05 aF, yet the lag of a dark row after 500 e- went from 4.59 to 4.72 e-
+at ff_hot, and the spread that this shows is in the datasheet's Known limits.

@@ -48,11 +48,12 @@ foreach x [list $source_x $drain_x] {
 # n-well tap, butted to the source, strapped to it in li
 rect locali [expr {$tap_x + 0.085}] -1.845 [expr {$source_x - 0.085}] -1.675
 
-# substrate tap under the select's source, with metal1 up to the via stack of the comb's VSS
-rect psubdiff 2.025 -1.01 2.315 -0.59
-rect psubdiffcont 2.085 -0.885 2.255 -0.715
-rect locali 2.085 -0.965 2.255 -0.2
-rect viali 2.085 -0.885 2.255 -0.715
+# substrate tap under the select's source, with metal1 up to the via stack of the comb's VSS. It lies
+# outside the select's hvi, whose lower edge is at -0.42, and keeps 0.18 um from it (hvdifftap.23).
+rect psubdiff 2.025 -1.02 2.315 -0.60
+rect psubdiffcont 2.085 -0.895 2.255 -0.725
+rect locali 2.085 -0.975 2.255 -0.2
+rect viali 2.085 -0.895 2.255 -0.725
 rect metal1 2.04 -1.01 2.30 -0.425
 
 # Sense node: diffusion to follower gate in li, and a via stack on the gate contact up to metal2,
@@ -75,7 +76,7 @@ set comb_left -1.88
 set comb_right 2.415
 set comb_vss_x [expr {$comb_left + 0.7}]
 # 3.24 fF at tt: a lighter node reads less noise, but the lag at ff_hot grows as the node gets
-# lighter (4.6 e- here, 4.8 e- at 3.03 fF against 5 e-)
+# lighter (4.7 e- here, 4.8 e- at 3.03 fF against 5 e-)
 set comb_sn_x 1.25
 proc row {layer y x1 x2} {
     rect $layer $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]

@@ -99,7 +99,7 @@ from its store, fitted at each corner by AC and DC runs in the readout bench.
 
 ## Results
 
-Unless a line says otherwise, every figure is from one sign-off run of 2026-12-20 (`signoff run
+Unless a line says otherwise, every figure is from one sign-off run of 2026-12-24 (`signoff run
 signoff/hespix.toml`) with the pixel, the column source and the column amplifier extracted from their layouts
 and the CDS stage and the bias as schematics, at the five corners of the specification: tt (1.8 V, 3.3 V, 27 C),
 ss_cold (1.62 V, 2.97 V, -40 C), ss_hot (1.62 V, 2.97 V, 105 C), ff_cold (1.98 V, 3.63 V, -40 C) and ff_hot
@@ -114,30 +114,33 @@ simulated are in `build/signoff/hespix/netlists/`. Only model_conversion_gain co
 | conversion_gain | at least 30 uV/e- | 46.0 uV/e- | ff_hot | extracted layout | met |
 | follower_pairs | at most 1.8 V | 1.474 V | ss_cold | extracted layout | met |
 | follower_pairs_mismatch | at most 1.8 V | 1.307 V | tt, 10 samples | extracted layout | met |
-| column_gain | at most 5% | 0.15% | ss_hot | extracted layout | met |
-| column_gain_mismatch | at most 5% | 0.22% | tt, 10 samples | extracted layout | met |
+| column_gain | at most 5% | 0.19% | ss_hot | extracted layout | met |
+| column_gain_mismatch | at most 5% | 0.15% | tt, 10 samples | extracted layout | met |
 | phase_margin_amplify | at least 55 deg | 94.8 deg | ff_hot | extracted layout | met |
 | phase_margin_autozero | at least 55 deg | 69.2 deg | ff_hot | extracted layout | met |
 | power | at most 60 uW | 53.8 uW | tt | extracted layout | met |
-| model_conversion_gain | at most 5% | 1.12% | ss_hot | model against extracted layout | met |
+| model_conversion_gain | at most 5% | 1.11% | ff_cold | model against extracted layout | met |
 | readout_typical | at least 228 mV | 286 mV | tt | extracted layout | met |
 | readout | at least 228 mV | 281 mV | ff_hot | extracted layout | met |
-| first_row_dark (own row) | within 5 e- | 2.89 e- | ff_hot | extracted layout | met |
-| lag (own row) | within 5 e- | 4.59 e- | ff_hot | extracted layout | met |
+| first_row_dark (own row) | within 5 e- | 3.00 e- | ff_hot | extracted layout | met |
+| lag (own row) | within 5 e- | 4.72 e- | ff_hot | extracted layout | met |
 | settle (own row) | at most 2 mV | 1.01 mV | ss_hot | extracted layout | met |
 | outa_low (own row) | at least 0.47 V | 0.494 V | ff_hot | extracted layout | met |
 | retention (own row) | within 1 e- | -0.001 e- | ss_hot | extracted layout | met |
+
+The lag and first-dark-row figures carry a spread of up to about 1 e- that the circuit does not explain: a 0.01 um
+move of the pixel's substrate tap moved the lag at ff_hot from 4.59 to 4.72 e- (datasheet, Known limits).
 
 Conversion gain per corner, from the readout's 500 e- row against the steady dark row and from the noise bench's
 charge gain divided by 16, same run:
 
 | corner | readout cg_uv_per_e | noise charge_gain_uv_per_e / 16 |
 |---|---|---|
-| tt | 46.88 | 47.13 |
+| tt | 46.89 | 47.13 |
 | ss_cold | 47.51 | 47.69 |
-| ss_hot | 46.98 | 47.24 |
-| ff_cold | 46.46 | 46.77 |
-| ff_hot | 45.95 | 46.30 |
+| ss_hot | 46.97 | 47.24 |
+| ff_cold | 46.43 | 46.77 |
+| ff_hot | 45.97 | 46.30 |
 
 The read noise is an estimate: ngspice has no periodic noise analysis, so the noise bench weights the `.noise`
 spectrum at OUT_A by the CDS transfer function and adds, in quadrature, what that misses. These are the clamp and
@@ -165,12 +168,15 @@ the largest single term. The first figures with these terms, on the channel befo
 changed (3.82 fF with a MiM, L 0.5 um, a 3.5 pF clamp and 1.4 us from AZ to SHR), were 3.07 e- at tt and 4.95 e- at
 ss_hot (`signoff sim` of the noise bench, 2026-12-20), against 2.79 and 3.47 e- without them.
 
-Each drawn block's own row, on its extracted layout, in the sign-off runs of 2026-12-20 (`signoff run
-signoff/pixel.toml`, `colamp.toml`, `colsrc.toml`), DRC clean in Magic and KLayout and LVS matched:
+Each drawn block's own row, on its extracted layout, in its sign-off run (`signoff run signoff/pixel.toml` of
+2026-12-24, `colamp.toml` and `colsrc.toml` of 2026-12-20). In those runs each block was clean in the two DRC decks
+that signoff runs, Magic's full rules and the kit's KLayout deck, and its LVS matched. The kit's rule hvdifftap.23
+(a diffusion or tap outside hvi at least 0.18 um from its edge), which that KLayout deck does not hold, finds
+nothing on any of the three in `make hvi-spacing`:
 
 | block | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | area |
 |---|---|---|---|---|---|---|---|---|
-| pixel | conversion gain at COL, 500 e- on SN | at least 32 uV/e- | 47.08 | 47.69 | 47.22 | 46.68 | 46.26 | 12.6 um2 |
+| pixel | conversion gain at COL, 500 e- on SN | at least 32 uV/e- | 47.07 | 47.68 | 47.24 | 46.68 | 46.26 | 12.6 um2 |
 | colamp | closed-loop gain error from 16 | at most 1.5% | 0.074 | 0.036 | 0.059 | 0.115 | 0.049 | 8350 um2 |
 | colsrc | output current at COL 1.45 V | 3.9 to 4.8 uA | 4.348 | 4.208 | 4.136 | 4.563 | 4.476 | 2155 um2 |
 
@@ -204,8 +210,8 @@ packets and sampled reset and signal levels. The model bench (`hespix/modelbench
 `signoff/hespix.toml`) fits every parameter at each corner from block simulations in the same run: the channel in
 its amplify configuration and between AZ and SHR, the pixel alone and 28 lone followers (a grid of 27 and the drawn
 size). It prints `cg_error_pct`, the model's conversion gain against a 500 e- charge step on the transistors, which
-the specification holds within 5%: 1.07% (tt) to 1.12% (ss_hot) in the sign-off run named above. The budget and the sweep are in
-`doc/datasheet.rst`.
+the specification holds within 5%: 0.97% (ss_hot) to 1.11% (ff_cold) in the sign-off run named above. The budget
+and the sweep are in `doc/datasheet.rst`.
 
 ## Logic
 
@@ -224,17 +230,22 @@ that lists it must then fail.
 | sense_node_comb_rows | the sense-node comb drawn with eight rows instead of four in `layout/pixel.tcl`; the model's conversion gain at tt falls from 47.1 to 24.4 uV/e- (`signoff sim` of the model bench on a patched copy, 2026-12-20) | conversion_gain in `signoff/hespix.toml` (23.9 to 24.7 uV/e-) |
 | pixel_well_floating | the strap from the follower's n-well tap to its source left out of `layout/pixel.tcl` | LVS in `signoff/pixel.toml` |
 
+One planted case is the project's own, since signoff's decks do not hold the rule it breaks:
+`tests/cases/pixel_tap_near_hvi.patch` draws the pixel's substrate tap 0.01 um higher, 0.17 um from the select's
+hvi, and `tests/test_layout.py` checks that the runset of `make hvi-spacing` (`layout/hvi_spacing.drc`) finds it
+and passes the pixel as drawn.
+
 ## Tools and use
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line SIGNOFF PASS
 means signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice,
-Magic and the sky130A kit under `PDK_ROOT`; Python packages are in `requirements.txt`.
+Magic, KLayout and the sky130A kit under `PDK_ROOT`; Python packages are in `requirements.txt`.
 
 On a fresh machine two commands do all the set-up:
 
 ```
 make sim     # the channel at typical: readout, noise and stability figures
-make test    # pytest, the pending list, the layouts and signoff run on each configuration, as CI does
+make test    # pytest, the pending list, the layouts and their hvi spacing, signoff on each configuration, as CI does
 make datasheet   # the datasheet's plots in doc/, from the last sign-off run
 ```
 
