@@ -689,4 +689,5 @@ run of the rule on the drawn pixel, outside the project, reported it. The tap, i
 0.01 um lower, 0.18 um from the hvi, and ``make hvi-spacing`` runs the rule on every drawn block. The pixel's
 conversion gain moved by at most 0.02 uV/e- at any corner (block, sign-off runs of both layouts, 2026-12-24). On the
 extracted channel the sense node moved by 0.05 aF, yet the lag of a dark row after 500 e- went from 4.59 to 4.72 e-
-at ff_hot, and the spread that this shows is in the datasheet's Known limits.
+at ff_hot (``signoff run signoff/hespix.toml`` on both layouts, 2026-12-24, extracted channel), and the spread that
+this shows is in the datasheet's Known limits.

@@ -129,7 +129,8 @@ simulated are in `build/signoff/hespix/netlists/`. Only model_conversion_gain co
 | retention (own row) | within 1 e- | -0.001 e- | ss_hot | extracted layout | met |
 
 The lag and first-dark-row figures carry a spread of up to about 1 e- that the circuit does not explain: a 0.01 um
-move of the pixel's substrate tap moved the lag at ff_hot from 4.59 to 4.72 e- (datasheet, Known limits).
+move of the pixel's substrate tap moved the lag at ff_hot from 4.59 to 4.72 e- (sign-off runs of both layouts,
+2026-12-24, extracted layout; datasheet, Known limits).
 
 Conversion gain per corner, from the readout's 500 e- row against the steady dark row and from the noise bench's
 charge gain divided by 16, same run:
